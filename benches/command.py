@@ -1,0 +1,163 @@
+#!/usr/bin/env python3
+"""Isalt benches that trim at 27 C first; run by the sign-off tool once per corner and sample."""
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+from gated import (BREAKDOWN, MIDSCALE, THRESHOLD, BenchError, Gate, Sequence, Simulator,  # noqa: E402
+                   logic_level, peak_bounce, require, trim, trip_levels, wrong_bits, worst_shift)
+
+# expected LSB at the input, which centres the untrimmed search
+LSB = 0.0025
+
+# Gates bench: two avalanches inside the reset pulse, the rest spread to 1 ns before the strobe
+GATE_AVALANCHES = [1.0, 2.0] + [2.5 + step * 6.5 / 17 for step in range(18)]
+
+# Bounce bench: the VSS-to-TEST excursion that the counter bank must at least produce, in mV
+MINIMUM_BOUNCE_MV = 20.0
+
+AVDD_RANGE = (3.0, 3.6)
+
+
+def environment():
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_DVDD", "SIGNOFF_TEMP")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"not set: {', '.join(missing)}")
+    return {
+        "folder": os.environ["SIGNOFF_DIR"],
+        "header": os.environ["SIGNOFF_HEADER"],
+        "netlist": os.environ["SIGNOFF_NETLIST"],
+        "avdd": float(os.environ["SIGNOFF_VDD"]),
+        "dvdd": float(os.environ["SIGNOFF_DVDD"]),
+        "temperature": float(os.environ["SIGNOFF_TEMP"]),
+    }
+
+
+def bits_of(results, count, supply):
+    """Each gate's bit, None where the output is neither level."""
+    bits = []
+    for index in range(count):
+        try:
+            bits.append(logic_level(require(results, f"bit{index}"), supply))
+        except BenchError as error:
+            if "neither" not in str(error):
+                raise
+            bits.append(None)
+    return bits
+
+
+def report(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def function(simulator, setting):
+    code, trim_results = trim(simulator, setting["avdd"], setting["dvdd"])
+    report("code", code)
+    anode = [require(trim_results, "anode_max"), require(trim_results, "anode_min")]
+    wrong = 0
+    for overvoltage in (0.5, 1.5):
+        gates = [Gate(4.0, 1), Gate(None, 0), Gate(9.0, 1), Gate(None, 0)]
+        sequence = Sequence(gates=gates, avdd=setting["avdd"], dvdd=setting["dvdd"],
+                            cathode=BREAKDOWN + overvoltage, load_code=code)
+        results = simulator.run(sequence, f"function_{overvoltage:g}V")
+        bits = bits_of(results, len(gates), setting["dvdd"])
+        print(f"bits at {overvoltage:g} V overvoltage: {bits}", flush=True)
+        wrong += wrong_bits([gate.expected for gate in gates], bits)
+        anode += [require(results, "anode_max"), require(results, "anode_min")]
+    report("wrong_bits", wrong)
+    report("anode_max_v", max(anode))
+    report("anode_min_v", min(anode))
+
+
+def gates(simulator, setting):
+    code, _ = trim(simulator, setting["avdd"], setting["dvdd"])
+    report("code", code)
+    sequence_gates = []
+    for avalanche in GATE_AVALANCHES:
+        sequence_gates += [Gate(avalanche, 1), Gate(None, 0)]
+    sequence = Sequence(gates=sequence_gates, avdd=setting["avdd"], dvdd=setting["dvdd"],
+                        cathode=BREAKDOWN + 0.5, load_code=code)
+    results = simulator.run(sequence, "gates")
+    bits = bits_of(results, len(sequence_gates), setting["dvdd"])
+    print(f"bits: {bits}", flush=True)
+    report("ones_of_20_avalanches", sum(1 for gate, bit in zip(sequence_gates, bits)
+                                        if gate.expected == 1 and bit == 1))
+    report("zeros_of_20_dark", sum(1 for gate, bit in zip(sequence_gates, bits)
+                                   if gate.expected == 0 and bit == 0))
+
+
+def delay(simulator, setting):
+    code, _ = trim(simulator, setting["avdd"], setting["dvdd"])
+    report("code", code)
+    sequence = Sequence(gates=[Gate(None, 0), Gate(9.0, 1)], avdd=setting["avdd"], dvdd=setting["dvdd"],
+                        cathode=BREAKDOWN + 0.5, load_code=code, delay_gates=(1,))
+    results = simulator.run(sequence, "delay")
+    strobe, out = require(results, "strobe1"), require(results, "out_rise1")
+    if out <= strobe:
+        raise BenchError("OUT rose before the strobe")
+    report("strobe_to_out_ns", (out - strobe) * 1e9)
+
+
+def trim_bench(simulator, setting):
+    code, _ = trim(simulator, setting["avdd"], setting["dvdd"])
+    report("code", code)
+    targets = [(code, THRESHOLD), (MIDSCALE, THRESHOLD + (code - MIDSCALE) * LSB)]
+    trimmed, untrimmed = trip_levels(simulator, targets, setting["avdd"], setting["dvdd"])
+    report("residual_mv", (trimmed - THRESHOLD) * 1000)
+    report("untrimmed_mv", (untrimmed - THRESHOLD) * 1000)
+
+
+def supply(simulator, setting):
+    avdd = setting["avdd"]
+    code, _ = trim(simulator, avdd, setting["dvdd"])
+    report("code", code)
+    [reference] = trip_levels(simulator, [(code, THRESHOLD)], avdd, setting["dvdd"])
+    others = [avdd + step for step in (-0.3, 0.3)
+              if AVDD_RANGE[0] - 1e-6 <= avdd + step <= AVDD_RANGE[1] + 1e-6]
+    levels = []
+    for other in others:
+        [level] = trip_levels(simulator, [(code, reference)], other, setting["dvdd"])
+        print(f"trip at {other:.2f} V: {level * 1000:.2f} mV", flush=True)
+        levels.append(level)
+    report("trip_mv", reference * 1000)
+    report("trip_shift_mv", abs(worst_shift(reference, levels)) * 1000)
+
+
+def bounce(simulator, setting):
+    code, _ = trim(simulator, setting["avdd"], setting["dvdd"])
+    report("code", code)
+    sequence_gates = [Gate(None, 0) for _ in range(20)]
+    sequence = Sequence(gates=sequence_gates, avdd=setting["avdd"], dvdd=setting["dvdd"],
+                        cathode=BREAKDOWN + 0.5, load_code=code, dvdd_wave=0.1)
+    results = simulator.run(sequence, "bounce")
+    bits = bits_of(results, len(sequence_gates), setting["dvdd"])
+    print(f"bits: {bits}", flush=True)
+    vss_bounce = peak_bounce(results, len(sequence_gates)) * 1000
+    report("vss_bounce_mv", vss_bounce)
+    report("false_ones", sum(1 for bit in bits if bit != 0))
+    if vss_bounce < MINIMUM_BOUNCE_MV:
+        raise BenchError(f"the counter bank moved VSS by {vss_bounce:.1f} mV, less than {MINIMUM_BOUNCE_MV} mV")
+
+
+BENCHES = {"function": function, "gates": gates, "delay": delay, "trim": trim_bench,
+           "supply": supply, "bounce": bounce}
+
+
+def main(arguments):
+    if len(arguments) != 1 or arguments[0] not in BENCHES:
+        print(f"usage: command.py {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    try:
+        setting = environment()
+        simulator = Simulator(setting["folder"], setting["header"], setting["netlist"], setting["temperature"])
+        BENCHES[arguments[0]](simulator, setting)
+    except BenchError as error:
+        print(f"{arguments[0]}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,495 @@
+"""Gate sequences, decks and measurements for the Isalt command benches."""
+import dataclasses
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# gate timing from RST rising, in ns
+PERIOD = 510.0
+EDGE = 0.2
+INH_FALL = 0.5
+RST_FALL = 2.5
+STROBE = 10.0
+CLK_FALL = 15.0
+INH_RISE = 16.0
+
+# deck timing, in ns
+RSTN_RISE = 5.0
+LOAD_CLOCK = 10.0
+FIRST_GATE = 40.0
+MAXIMUM_STEP = 5.0
+COUNTER_HALF_PERIOD = 5.0
+WAVE_EDGE = 1.0
+READ_AFTER_GATE = 30.0
+HOLD_READ = 505.0
+
+BREAKDOWN = 18.94
+MIDSCALE = 0b10000
+THRESHOLD = 0.25
+
+
+class BenchError(Exception):
+    """A simulation or a measurement that cannot give a figure."""
+
+
+@dataclasses.dataclass
+class Gate:
+    avalanche: float | None = None
+    expected: int | None = None
+    code: int | None = None
+    test: float | None = None
+
+
+@dataclasses.dataclass
+class Sequence:
+    gates: list
+    avdd: float
+    dvdd: float
+    cathode: float
+    test: float = 0.0
+    calibrate: bool = False
+    load_code: int | None = None
+    phase_offset: float = 0.0
+    phase_step: float = 0.5
+    dvdd_wave: float = 0.0
+    hold_read: bool = True
+    delay_gates: tuple = ()
+
+    def gate_start(self, index):
+        return FIRST_GATE + index * PERIOD
+
+    def phase(self, index):
+        return (self.phase_offset + index * self.phase_step) % (2 * COUNTER_HALF_PERIOD)
+
+    @property
+    def loads(self):
+        return self.load_code is not None or any(gate.code is not None for gate in self.gates)
+
+    def code_of(self, index):
+        code = self.gates[index].code
+        return self.load_code if code is None else code
+
+    def test_of(self, index):
+        test = self.gates[index].test
+        return self.test if test is None else test
+
+    def setup_time(self, index):
+        """When the TEST level and the CODE_IN bits for a gate are applied.
+
+        TEST moves in the off period before its gate. CODE_IN for gate k must be there when gate k-1's
+        CLK falls, since LOAD stays high, so it moves in the off period before gate k-1.
+        """
+        if index == 0:
+            return 0.0, 0.0
+        test_time = self.gate_start(index - 1) + 100.0
+        code_time = LOAD_CLOCK + 10.0 if index == 1 else self.gate_start(index - 2) + 100.0
+        return test_time, code_time
+
+    def read_time(self, index):
+        if self.hold_read and index + 1 < len(self.gates):
+            return self.gate_start(index) + HOLD_READ
+        return self.gate_start(index) + READ_AFTER_GATE
+
+    @property
+    def stop(self):
+        return self.gate_start(len(self.gates) - 1) + READ_AFTER_GATE + 5.0
+
+
+class Waveform:
+    """A piecewise-linear level that moves with a fixed edge time."""
+
+    def __init__(self, level, edge=EDGE):
+        self.points = [(0.0, level)]
+        self.edge = edge
+
+    @property
+    def level(self):
+        return self.points[-1][1]
+
+    def set(self, time, level):
+        if level == self.level:
+            return
+        if time < self.points[-1][0]:
+            raise BenchError(f"edge at {time} ns comes before {self.points[-1][0]} ns")
+        self.points.append((time, self.level))
+        self.points.append((time + self.edge, level))
+
+    def settle(self, time, level):
+        """Move to a level at a time, or as soon as an edge still in progress ends."""
+        self.set(max(time, self.points[-1][0]), level)
+
+    def pwl(self):
+        return " ".join(f"{time:.4f}n {level:.6g}" for time, level in self.points)
+
+
+def stimulus(sequence):
+    """Board waveforms of every driven pin for a sequence."""
+    high = sequence.dvdd
+    rst = Waveform(0.0)
+    inh = Waveform(high)
+    clk = Waveform(0.0)
+    load = Waveform(0.0)
+    rstn = Waveform(0.0)
+    counter = Waveform(0.0)
+    wave = Waveform(0.0, edge=WAVE_EDGE)
+    trigger = Waveform(0.0, edge=0.05)
+
+    # A search starts from reset. A loaded code needs no reset: LOAD stays high, so every falling
+    # CLK edge, the first one before any gate, loads the same code again.
+    if sequence.calibrate:
+        rstn.set(RSTN_RISE, high)
+    else:
+        rstn = Waveform(high)
+    if sequence.loads:
+        load = Waveform(high)
+        clk.set(LOAD_CLOCK, high)
+        clk.set(LOAD_CLOCK + 5.0, 0.0)
+
+    for index, gate in enumerate(sequence.gates):
+        start = sequence.gate_start(index)
+        rst.set(start, high)
+        inh.set(start + INH_FALL, 0.0)
+        rst.set(start + RST_FALL, 0.0)
+        clk.set(start + STROBE, high)
+        clk.set(start + CLK_FALL, 0.0)
+        inh.set(start + INH_RISE, high)
+
+        # counter clock and DVDD wave run from RST rising to INH rising
+        edge = start + sequence.phase(index)
+        level = 1
+        while edge < start + INH_RISE:
+            counter.set(edge, high * level)
+            if sequence.dvdd_wave:
+                wave.set(edge, sequence.dvdd_wave * (level - 0.5))
+            level ^= 1
+            edge += COUNTER_HALF_PERIOD
+        counter.settle(start + INH_RISE, 0.0)
+        if sequence.dvdd_wave:
+            wave.settle(start + INH_RISE, 0.0)
+
+        if gate.avalanche is not None:
+            if not 0.0 <= gate.avalanche < STROBE:
+                raise BenchError(f"avalanche at {gate.avalanche} ns lies outside the gate")
+            trigger.set(start + gate.avalanche, 1.0)
+            trigger.set(start + gate.avalanche + 0.1, 0.0)
+
+    return {"rst": rst, "inh": inh, "clk": clk, "load": load, "rstn": rstn,
+            "counter": counter, "wave": wave, "trigger": trigger}
+
+
+def stepped(levels, times, edge=EDGE):
+    """A waveform holding levels[k] from times[k] on."""
+    waveform = Waveform(levels[0], edge)
+    for level, time in zip(levels[1:], times[1:]):
+        waveform.set(time, level)
+    return waveform
+
+
+def code_bits(code):
+    if not 0 <= code <= 31:
+        raise BenchError(f"code {code} is not a 5-bit code")
+    return [(code >> bit) & 1 for bit in (4, 3, 2, 1, 0)]
+
+
+def deck(sequence, header, netlist, title):
+    """The text of one ngspice deck for a gate sequence."""
+    waves = stimulus(sequence)
+    high = sequence.dvdd
+    count = len(sequence.gates)
+    test_times = [sequence.setup_time(index)[0] for index in range(count)]
+    code_times = [sequence.setup_time(index)[1] for index in range(count)]
+    codes = [MIDSCALE if sequence.code_of(index) is None else sequence.code_of(index) for index in range(count)]
+    tests = [sequence.test_of(index) for index in range(count)]
+    lines = [
+        f"* {title}",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {ROOT / 'benches' / 'board.spice'}",
+        ".option method=gear",
+        "",
+        "* supplies",
+        f"vavdd avdd_supply 0 {sequence.avdd}",
+    ]
+    if sequence.dvdd_wave:
+        lines.append(f"vdvdd dvdd_supply dvdd_wave {high}")
+        lines.append(f"vwave dvdd_wave 0 pwl({waves['wave'].pwl()})")
+    else:
+        lines.append(f"vdvdd dvdd_supply 0 {high}")
+    if len(set(tests)) == 1:
+        lines.append(f"vtest test_supply 0 {tests[0]}")
+    else:
+        lines.append(f"vtest test_supply 0 pwl({stepped(tests, test_times).pwl()})")
+    lines += [
+        f"vcathode cathode_supply 0 {sequence.cathode}",
+        f"vvref vref_supply 0 {THRESHOLD}",
+        "",
+        "* logic drivers",
+        f"vrst rst_drive 0 pwl({waves['rst'].pwl()})",
+        f"vinh inh_drive 0 pwl({waves['inh'].pwl()})",
+        f"vclk clk_drive 0 pwl({waves['clk'].pwl()})",
+        f"vcal cal_drive 0 {high if sequence.calibrate else 0}",
+        f"vload load_drive 0 pwl({waves['load'].pwl()})",
+        f"vrstn rstn_drive 0 pwl({waves['rstn'].pwl()})",
+    ]
+    for position, bit in enumerate((4, 3, 2, 1, 0)):
+        levels = [high * code_bits(code)[position] for code in codes]
+        if len(set(levels)) == 1:
+            lines.append(f"vcode_in{bit} code_in{bit}_drive 0 {levels[0]}")
+        else:
+            lines.append(f"vcode_in{bit} code_in{bit}_drive 0 pwl({stepped(levels, code_times).pwl()})")
+    lines += [
+        f"vcounter counter_clock_drive 0 pwl({waves['counter'].pwl()})",
+        f"vtrigger trigger 0 pwl({waves['trigger'].pwl()})",
+        "",
+        "xboard avdd_supply dvdd_supply test_supply cathode_supply vref_supply",
+        "+ rst_drive inh_drive clk_drive cal_drive load_drive rstn_drive",
+        "+ code_in4_drive code_in3_drive code_in2_drive code_in1_drive code_in0_drive",
+        f"+ counter_clock_drive trigger out code4 code3 code2 code1 code0 done isalt_board"
+        f" cathode_bias={sequence.cathode}",
+        "",
+        f".tran {MAXIMUM_STEP:g}n {sequence.stop:.3f}n 0 {MAXIMUM_STEP:g}n",
+        ".control",
+        "save v(out) v(code4) v(code3) v(code2) v(code1) v(code0) v(done) v(xboard.anode)"
+        " v(xboard.vss) v(xboard.test) v(xboard.clk) v(xboard.out)",
+        "run",
+        "let bounce = v(xboard.vss) - v(xboard.test)",
+    ]
+    measures = []
+    for index, _ in enumerate(sequence.gates):
+        measures.append((f"bit{index}", f"find v(out) at={sequence.read_time(index):.3f}n"))
+        start = sequence.gate_start(index)
+        measures.append((f"bounce_high{index}",
+                         f"max bounce from={start:.3f}n to={start + STROBE:.3f}n"))
+        measures.append((f"bounce_low{index}",
+                         f"min bounce from={start:.3f}n to={start + STROBE:.3f}n"))
+        if index in sequence.delay_gates:
+            measures.append((f"strobe{index}",
+                             f"when v(xboard.clk)={high / 2} rise=1 from={start + STROBE - 1:.3f}n"))
+            measures.append((f"out_rise{index}",
+                             f"when v(xboard.out)={high / 2} rise=1 from={start + STROBE - 1:.3f}n"))
+    end = sequence.stop - 1.0
+    for bit in (4, 3, 2, 1, 0):
+        measures.append((f"code{bit}", f"find v(code{bit}) at={end:.3f}n"))
+    measures.append(("done", f"find v(done) at={end:.3f}n"))
+    measures.append(("anode_max", "max v(xboard.anode)"))
+    measures.append(("anode_min", "min v(xboard.anode)"))
+    for name, expression in measures:
+        lines.append(f"meas tran {name} {expression}")
+    for name, _ in measures:
+        lines.append(f'echo "result {name} $&{name}"')
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+RESULT = re.compile(r"^result (\w+) (.*)$")
+FAILURES = ("timestep too small", "simulation(s) aborted", "fatal error", "error on line",
+            "could not find", "no such vector", "unknown subckt", "singular matrix")
+
+
+def parse_results(text):
+    """Values echoed by a deck as 'result NAME VALUE'; an empty or garbled value stays None."""
+    results = {}
+    for line in text.splitlines():
+        match = RESULT.match(line.strip())
+        if not match:
+            continue
+        name, value = match.groups()
+        try:
+            number = float(value)
+        except ValueError:
+            number = None
+        results[name] = number if number is not None and math.isfinite(number) else None
+    return results
+
+
+def check_log(text):
+    lowered = text.lower()
+    for failure in FAILURES:
+        if failure in lowered:
+            raise BenchError(f"ngspice reported '{failure}'")
+
+
+def require(results, name):
+    value = results.get(name)
+    if value is None:
+        raise BenchError(f"the deck gave no value for {name}")
+    return value
+
+
+def logic_level(value, supply):
+    """A DVDD-level output read as a bit; a level between the thresholds fails."""
+    if value < 0.3 * supply:
+        return 0
+    if value > 0.7 * supply:
+        return 1
+    raise BenchError(f"output at {value:.3f} V is neither 0 nor 1 on a {supply} V supply")
+
+
+def read_bits(results, count, supply):
+    return [logic_level(require(results, f"bit{index}"), supply) for index in range(count)]
+
+
+def read_code(results, supply):
+    if logic_level(require(results, "done"), supply) != 1:
+        raise BenchError("the trim search did not raise DONE")
+    code = 0
+    for bit in (4, 3, 2, 1, 0):
+        code = (code << 1) | logic_level(require(results, f"code{bit}"), supply)
+    return code
+
+
+def wrong_bits(expected, measured):
+    if len(expected) != len(measured):
+        raise BenchError(f"{len(measured)} bits read for {len(expected)} gates")
+    return sum(1 for want, got in zip(expected, measured) if want != got)
+
+
+def peak_bounce(results, count):
+    """Largest VSS-to-TEST excursion, either sign, over the gates of a run."""
+    peaks = []
+    for index in range(count):
+        peaks.append(abs(require(results, f"bounce_high{index}")))
+        peaks.append(abs(require(results, f"bounce_low{index}")))
+    return max(peaks)
+
+
+class Simulator:
+    """Writes decks into one run folder and runs ngspice on them, one thread each."""
+
+    def __init__(self, folder, header, netlist, temperature):
+        self.folder = Path(folder)
+        self.header = Path(header)
+        self.netlist = Path(netlist)
+        self.temperature = temperature
+        self.count = 0
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self._write_spiceinit()
+
+    def _write_spiceinit(self):
+        osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+        models = sorted(osdi.glob("*.osdi"))
+        if not models:
+            raise BenchError(f"no OSDI models in {osdi}")
+        lines = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {model}" for model in models]
+        (self.folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+    def header_at(self, temperature):
+        """The run's header with its temperature replaced, so that the mismatch draw stays the same."""
+        text = self.header.read_text()
+        lines = [line for line in text.splitlines() if line.strip().lower().startswith(".temp")]
+        if len(lines) != 1:
+            raise BenchError(f"the header has {len(lines)} .temp lines, not one")
+        path = self.folder / f"header_{temperature:g}C.spice"
+        path.write_text(text.replace(lines[0], f".temp {temperature}"))
+        return path
+
+    def run(self, sequence, name, temperature=None):
+        temperature = self.temperature if temperature is None else temperature
+        self.count += 1
+        stem = f"{self.count:02d}_{name}"
+        header = self.header_at(temperature)
+        text = deck(sequence, header, self.netlist, f"{name} at {temperature} C")
+        (self.folder / f"{stem}.sp").write_text(text)
+        completed = subprocess.run(["ngspice", "-b", f"{stem}.sp"], cwd=self.folder,
+                                   capture_output=True, text=True)
+        log = completed.stdout + completed.stderr
+        (self.folder / f"{stem}.log").write_text(log)
+        if completed.returncode != 0:
+            raise BenchError(f"ngspice exited with {completed.returncode} on {stem}.sp")
+        check_log(log)
+        return parse_results(log)
+
+
+def trim(simulator, avdd, dvdd, phase_offset=0.0):
+    """The search at 27 C with the cathode 1 V below breakdown and TEST at the threshold."""
+    sequence = Sequence(gates=[Gate() for _ in range(6)], avdd=avdd, dvdd=dvdd,
+                        cathode=BREAKDOWN - 1.0, test=THRESHOLD, calibrate=True,
+                        phase_offset=phase_offset, hold_read=False)
+    results = simulator.run(sequence, "trim", temperature=27)
+    return read_code(results, dvdd), results
+
+
+class TripSearch:
+    """Trip level by bisection, after widening until the two ends read opposite bits."""
+
+    def __init__(self, center, half_width=0.008, limit=0.256, resolution=0.001):
+        self.center = center
+        self.half_width = half_width
+        self.limit = limit
+        self.resolution = resolution
+        self.low, self.high = center - half_width, center + half_width
+        self.ends = {}
+        self.bracketed = False
+        self.result = None
+
+    def next_levels(self):
+        if self.result is not None:
+            return []
+        if not self.bracketed:
+            return [level for level in (self.low, self.high) if level not in self.ends]
+        return [(self.low + self.high) / 2]
+
+    def record(self, level, bit):
+        if not self.bracketed:
+            self.ends[level] = bit
+            if self.low not in self.ends or self.high not in self.ends:
+                return
+            bit_low, bit_high = self.ends[self.low], self.ends[self.high]
+            if bit_low == bit_high:
+                self.half_width *= 2
+                if self.half_width > self.limit:
+                    raise BenchError(f"no trip point within {self.limit * 1000:.0f} mV"
+                                     f" of {self.center * 1000:.1f} mV")
+                self.low, self.high = self.center - self.half_width, self.center + self.half_width
+                return
+            if (bit_low, bit_high) != (0, 1):
+                raise BenchError("the output reads 1 below the trip level and 0 above it")
+            self.bracketed = True
+        elif bit:
+            self.high = level
+        else:
+            self.low = level
+        if self.bracketed and self.high - self.low <= self.resolution * 1.000001:
+            self.result = (self.low + self.high) / 2
+
+
+def find_trip(decide, center, **settings):
+    search = TripSearch(center, **settings)
+    while search.result is None:
+        for level in search.next_levels():
+            search.record(level, decide(level))
+    return search.result
+
+
+def trip_levels(simulator, targets, avdd, dvdd, temperature=None, phase_offset=5.25):
+    """Trip levels of the anode, one search per (code, expected level), run side by side.
+
+    Each round is one transient: a load, then one gate for each level that a search asks for, with
+    TEST at that level and the gate's own code. The cathode stays 1 V below breakdown.
+    """
+    searches = [TripSearch(center) for _, center in targets]
+    gates_run = 0
+    rounds = 0
+    while any(search.result is None for search in searches):
+        wanted = [(index, level) for index, search in enumerate(searches) for level in search.next_levels()]
+        gates = [Gate(code=targets[index][0], test=level) for index, level in wanted]
+        sequence = Sequence(gates=gates, avdd=avdd, dvdd=dvdd, cathode=BREAKDOWN - 1.0,
+                            phase_offset=phase_offset + 0.5 * gates_run, hold_read=False)
+        rounds += 1
+        results = simulator.run(sequence, f"trip_round{rounds}", temperature)
+        bits = read_bits(results, len(gates), dvdd)
+        for (index, level), bit in zip(wanted, bits):
+            searches[index].record(level, bit)
+        gates_run += len(gates)
+    return [search.result for search in searches]
+
+
+def worst_shift(reference, levels):
+    """Largest distance of any level from the reference, either sign."""
+    if not levels:
+        raise BenchError("no level to compare")
+    return max((level - reference for level in levels), key=abs)

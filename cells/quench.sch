@@ -1,0 +1,76 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -300 -400 0 0 {name=p1 lab=ANODE}
+C {iopin.sym} -300 -360 0 0 {name=p2 lab=TEST}
+C {ipin.sym} -300 -320 0 0 {name=p3 lab=RST_H}
+C {ipin.sym} -300 -280 0 0 {name=p4 lab=RST_HB}
+C {ipin.sym} -300 -240 0 0 {name=p5 lab=INH_HB}
+C {iopin.sym} -300 -200 0 0 {name=p6 lab=AVDD}
+C {iopin.sym} -300 -160 0 0 {name=p7 lab=VSS}
+T {Reset, dummy and inhibit} 0 -460 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 -300 0 0 {name=Mreset l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 -330 0 1 {name=l1 lab=ANODE}
+C {lab_pin.sym} 80 -300 0 0 {name=l2 lab=RST_H}
+C {lab_pin.sym} 120 -270 0 1 {name=l3 lab=TEST}
+C {lab_pin.sym} 120 -300 0 1 {name=l4 lab=VSS}
+T {about 400 ohm, settles 330 fF to 1 mV in 1.5 ns} 40 -250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 -300 0 0 {name=Mdummy l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 -330 0 1 {name=l5 lab=ANODE}
+C {lab_pin.sym} 480 -300 0 0 {name=l6 lab=RST_HB}
+C {lab_pin.sym} 520 -270 0 1 {name=l7 lab=ANODE}
+C {lab_pin.sym} 520 -300 0 1 {name=l8 lab=VSS}
+T {half of Mreset, takes back its channel charge} 440 -250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 -300 0 0 {name=Minhibit l=0.4u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 -330 0 1 {name=l9 lab=AVDD}
+C {lab_pin.sym} 880 -300 0 0 {name=l10 lab=INH_HB}
+C {lab_pin.sym} 920 -270 0 1 {name=l11 lab=ANODE}
+C {lab_pin.sym} 920 -300 0 1 {name=l12 lab=AVDD}
+T {lifts ANODE past 2 V in about 3 ns} 840 -250 0 0 0.2 0.2 {}
+T {Passive quench} 0 -110 0 0 0.3 0.3 {}
+T {The segments keep their gates on AVDD, so their channel never forms during a gate and pulls no charge from ANODE after RST falls. Menable alone switches the quench off while inhibited.} 0 -80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 50 0 0 {name=Menable l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 20 0 1 {name=l13 lab=ANODE}
+C {lab_pin.sym} 80 50 0 0 {name=l14 lab=INH_HB}
+C {lab_pin.sym} 120 80 0 1 {name=l15 lab=quench0}
+C {lab_pin.sym} 120 50 0 1 {name=l16 lab=VSS}
+T {minimum, a few kohm in series} 40 100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 50 0 0 {name=Mquench1 l=10u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 20 0 1 {name=l17 lab=quench0}
+C {lab_pin.sym} 380 50 0 0 {name=l18 lab=AVDD}
+C {lab_pin.sym} 420 80 0 1 {name=l19 lab=quench1}
+C {lab_pin.sym} 420 50 0 1 {name=l20 lab=VSS}
+T {six 10 um segments in series, about 650 kohm} 340 100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 650 50 0 0 {name=Mquench2 l=10u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 670 20 0 1 {name=l21 lab=quench1}
+C {lab_pin.sym} 630 50 0 0 {name=l22 lab=AVDD}
+C {lab_pin.sym} 670 80 0 1 {name=l23 lab=quench2}
+C {lab_pin.sym} 670 50 0 1 {name=l24 lab=VSS}
+T {segment} 590 100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 50 0 0 {name=Mquench3 l=10u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 20 0 1 {name=l25 lab=quench2}
+C {lab_pin.sym} 880 50 0 0 {name=l26 lab=AVDD}
+C {lab_pin.sym} 920 80 0 1 {name=l27 lab=quench3}
+C {lab_pin.sym} 920 50 0 1 {name=l28 lab=VSS}
+T {segment} 840 100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1150 50 0 0 {name=Mquench4 l=10u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1170 20 0 1 {name=l29 lab=quench3}
+C {lab_pin.sym} 1130 50 0 0 {name=l30 lab=AVDD}
+C {lab_pin.sym} 1170 80 0 1 {name=l31 lab=quench4}
+C {lab_pin.sym} 1170 50 0 1 {name=l32 lab=VSS}
+T {segment} 1090 100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 50 0 0 {name=Mquench5 l=10u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 20 0 1 {name=l33 lab=quench4}
+C {lab_pin.sym} 1380 50 0 0 {name=l34 lab=AVDD}
+C {lab_pin.sym} 1420 80 0 1 {name=l35 lab=quench5}
+C {lab_pin.sym} 1420 50 0 1 {name=l36 lab=VSS}
+T {segment} 1340 100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1650 50 0 0 {name=Mquench6 l=10u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1670 20 0 1 {name=l37 lab=quench5}
+C {lab_pin.sym} 1630 50 0 0 {name=l38 lab=AVDD}
+C {lab_pin.sym} 1670 80 0 1 {name=l39 lab=TEST}
+C {lab_pin.sym} 1670 50 0 1 {name=l40 lab=VSS}
+T {segment} 1590 100 0 0 0.2 0.2 {}

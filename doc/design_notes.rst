@@ -1,0 +1,85 @@
+Design notes
+============
+
+Each note is a failure met while building the first cut, with its cause and the fix that is in the
+design now. Figures marked "development run" came from decks that were run once at tt while a block was
+sized and are not kept in the project; the others name the project bench that shows them.
+
+Circuits
+--------
+
+Passive quench gated from INH_HB
+   A first quench was one long hv nMOS from ANODE to TEST with its gate on INH_HB. Its channel only forms
+   when INH_HB rises, and with an RC of about 100 ns it was still forming when RST fell, so the rest of
+   its channel charge came from the anode and lifted it by 84 mV at the strobe (development run, tt).
+   The quench is now six 0.3/10 um segments whose gates sit on AVDD, so their channel stays formed, and
+   a short enable nMOS at the anode end, gated by INH_HB, turns the line off while inhibited.
+
+Pair bulk on the common source
+   With the pair's n-well on its common source, the source sat only about 0.1 V above the pair drains
+   during tracking and the pair went into triode: gm fell to 156 uS against 282 uS with the bulk on AVDD
+   (development run, tt). The pair bulk is on AVDD, and the body effect keeps the pair in saturation at
+   the 0 to 0.5 V input level.
+
+Tail window switch at the source
+   A window switch between AVDD and the tail source kicked VBP, which sits on about 13 kohm against 1 pF
+   of tail gate, and the tail carried 33 uA at the strobe instead of 100 uA (development run, tt). The
+   switch now sits at the tail's drain, and a small MIM driven by the inverted INH_H cancels what is left
+   of the kick on VBP.
+
+nMOS diode on the bias resistor
+   With the rppd resistor feeding an nMOS diode, the hv nMOS mirror to the pMOS reference had its drain at
+   2.35 V against the diode's 0.72 V, and the tail came out at 110.9 uA (development run, tt). The resistor
+   now feeds the four-unit pMOS reference directly, and the nMOS side is made through one mirror.
+
+Half-unit sink from a narrow device
+   A half unit made by halving W gave 0.64 of a unit (development run, tt), because narrow hv devices carry
+   more current per width. The half unit of the pedestal doubles L instead.
+
+Level shifter state without DVDD
+   A leaker that forces OUT_H low cannot tell "DVDD absent" from a normal input high without static
+   current. Without a bias the latch powered up in the wrong state from two of three starts and 229 uA
+   flowed (development run, tt). level_up now has a MIM from AVDD that lifts a node while AVDD ramps, which pulls
+   the latch into the inhibited state. DVDD, or the latch once in that state, discharges the node again, so
+   nothing flows once powered (level_up bench, every corner).
+
+Forward-biased SPAD before the cathode bias
+   The powerup bench first held the cathode at 0 V until its bias ramped. The inhibit then pulled the anode
+   towards AVDD through the forward-biased junction, AVDD drew 366 uA and the anode stopped at 0.87 V
+   (powerup bench, tt, first version). Nothing in the macro can stop this, because inhibiting the anode
+   is what keeps the SPAD safe. The datasheet now requires the cathode to stay no lower than AVDD less
+   0.4 V until its bias is applied, which a boost converter fed from AVDD does while it is disabled, and
+   the powerup bench follows that sequence and prints the junction's forward current.
+
+Benches and flow
+----------------
+
+SPAD state resistor in .noise
+   The first noise estimate read 4.5 mV rms. The 1 kohm resistor that smooths the avalanche state of the
+   SPAD model made thermal noise, and the avalanche source's slope of 1.7 mA/V turned it into 6.9 pA/rtHz
+   on the anode, which no SPAD makes. The resistor is now noiseless, and the estimate is 0.49 mV rms
+   (noise bench, tt).
+
+Junction diode and a 5 ns step
+   With the SPAD junction drawn as a diode with its capacitance, the trim search stopped with "timestep too
+   small" on that diode once the maximum step was raised from 1 ns to 5 ns (function bench, tt). The
+   junction capacitance is now a capacitor at the run's cathode bias, and a diode with no capacitance keeps
+   the forward conduction.
+
+Machine's default kit in make
+   The shell on this machine sets PDK to another kit. xschem then wrote every device as "IS MISSING" and
+   exited with an error, while the broken netlist stayed behind as up to date. The Makefile overrides PDK,
+   deletes a failed target and refuses a netlist with a missing device.
+
+Negative-edge flops from Yosys
+   The kit has only rising-edge flops, and dfflibmap gave each of them its own clock inverter. An opt_merge
+   after dfflibmap leaves one inverter for the clock.
+
+Simulation time
+   A gate period of the whole macro cost about 35 s of CPU at tt. Each period holds about ten input edges,
+   and each rings on the 1 nH bond wires for several nanoseconds, so a gate takes 700 to 900 time points;
+   the standard cells of the search logic are most of the 800 PSP instances. The logic was rewritten with a
+   three-bit step counter (572 transistors instead of 644), the measurement decks load their code with
+   LOAD held high instead of a reset and a load pulse, quiet stretches run at a 5 ns maximum step, and the
+   two trip searches of the trim bench share their transients. The whole sign-off run is still well above
+   the 150 CPU minutes of the plan; the README records what it took.

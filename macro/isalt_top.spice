@@ -1,0 +1,32 @@
+* Isalt gated SPAD readout macro
+.include ../build/logic/trim_sar.spice
+
+.subckt isalt_top ANODE TEST VREF CLK RST INH OUT CAL LOAD CODE_IN4 CODE_IN3 CODE_IN2 CODE_IN1 CODE_IN0
++ RSTN CODE4 CODE3 CODE2 CODE1 CODE0 DONE AVDD DVDD VSS
+
+* control inputs to AVDD
+* INH goes through an inverter so that INH_H comes from OUT_HB, which is high while DVDD is absent.
+xinh_invert INH_B INH DVDD VSS sg13g2_inv_1
+xshift_inh INH_B INH_HB INH_H DVDD AVDD VSS level_up
+xshift_rst RST RST_H RST_HB DVDD AVDD VSS level_up
+xshift_clk CLK CLK_H CLK_HB DVDD AVDD VSS level_up
+
+* analog core
+xquench ANODE TEST RST_H RST_HB INH_HB AVDD VSS quench
+xcomparator ANODE VREF TEST DA DB OUTP OUTN CLK_H CLK_HB INH_H VBP AVDD VSS comparator
+xdac DA DB VBP CODE4 CODE3 CODE2 CODE1 CODE0 AVDD VSS trim_dac
+
+* output and trim search
+xshift_out OUTP OUTN OUT DVDD VSS level_down
+xsearch CLK RSTN CAL LOAD CODE_IN4 CODE_IN3 CODE_IN2 CODE_IN1 CODE_IN0 OUT CODE4 CODE3 CODE2 CODE1 CODE0 DONE
++ DVDD VSS trim_sar
+
+* Estimated wire loads until layout, Metal2 at 0.17 fF/um (the figure of the kit's OpenROAD platform).
+* ANODE runs 100 um from the SPAD edge to the quench and the pair, each pair drain 40 um to the latch
+* and the DAC, each latch output 60 um to level_down.
+cwire_anode ANODE VSS 17f
+cwire_da DA VSS 7f
+cwire_db DB VSS 7f
+cwire_outp OUTP VSS 10f
+cwire_outn OUTN VSS 10f
+.ends isalt_top

@@ -1,0 +1,331 @@
+import os
+import stat
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import command  # noqa: E402
+import gated  # noqa: E402
+from gated import BenchError, Gate, Sequence  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def sequence(**changes):
+    values = dict(gates=[Gate(9.0, 1), Gate(None, 0)], avdd=3.3, dvdd=1.2, cathode=19.44)
+    values.update(changes)
+    return Sequence(**values)
+
+
+# parsing ngspice output
+
+def test_results_are_read_by_name():
+    results = gated.parse_results((CASES / "function_run.log").read_text())
+    assert results["bit0"] == pytest.approx(1.19)
+    assert results["bit1"] == pytest.approx(0.002)
+    assert results["anode_max"] == pytest.approx(3.41)
+
+
+def test_garbled_value_gives_no_figure():
+    results = gated.parse_results("result bit0 $&bit0\nresult bit1 nan\nresult bit2 1.2e+00x\n")
+    for name in ("bit0", "bit1", "bit2"):
+        with pytest.raises(BenchError):
+            gated.require(results, name)
+
+
+def test_missing_value_fails():
+    with pytest.raises(BenchError):
+        gated.require({}, "bit0")
+
+
+@pytest.mark.parametrize("text", ["doAnalyses: TRAN:  Timestep too small; time = 1e-9",
+                                  "ERROR: fatal error in ngspice, exit(1)",
+                                  "Error: Could not find include file board.spice"])
+def test_simulator_failures_are_caught(text):
+    with pytest.raises(BenchError):
+        gated.check_log("Circuit: x\n" + text + "\n")
+
+
+# bits and codes
+
+def test_logic_levels():
+    assert gated.logic_level(0.05, 1.2) == 0
+    assert gated.logic_level(1.15, 1.2) == 1
+    with pytest.raises(BenchError):
+        gated.logic_level(0.6, 1.2)
+
+
+def test_half_supply_is_no_bit_on_either_supply():
+    with pytest.raises(BenchError):
+        gated.logic_level(0.54, 1.08)
+    assert gated.logic_level(0.54, 2.4) == 0
+
+
+def test_code_is_read_msb_first():
+    results = {"done": 1.2, "code4": 1.2, "code3": 0.0, "code2": 1.19, "code1": 1.2, "code0": 0.01}
+    assert gated.read_code(results, 1.2) == 0b10110
+
+
+def test_code_needs_done():
+    results = {"done": 0.0, "code4": 1.2, "code3": 0.0, "code2": 0.0, "code1": 0.0, "code0": 0.0}
+    with pytest.raises(BenchError):
+        gated.read_code(results, 1.2)
+
+
+def test_wrong_bits_count_undecided_gates():
+    assert gated.wrong_bits([1, 0, 1, 0], [1, 0, 0, 0]) == 1
+    assert gated.wrong_bits([1, 0, 1, 0], [0, 1, 0, 1]) == 4
+    assert gated.wrong_bits([1, 0], [None, 0]) == 1
+    with pytest.raises(BenchError):
+        gated.wrong_bits([1, 0, 1], [1, 0])
+
+
+def test_code_bits_order():
+    assert gated.code_bits(0b10110) == [1, 0, 1, 1, 0]
+    with pytest.raises(BenchError):
+        gated.code_bits(32)
+
+
+# trip search
+
+def threshold_at(level):
+    return lambda value: int(value > level)
+
+
+@pytest.mark.parametrize("true_level", [0.2500, 0.2537, 0.2440, 0.290, 0.180])
+def test_trip_found_near_and_far(true_level):
+    found = gated.find_trip(threshold_at(true_level), 0.25)
+    assert found == pytest.approx(true_level, abs=0.0005 + 1e-9)
+
+
+def test_far_trip_is_not_reported_at_the_interval_end():
+    # every level inside 242 to 258 mV reads 0 here
+    found = gated.find_trip(threshold_at(0.290), 0.25)
+    assert abs(found - 0.258) > 0.03
+
+
+def test_no_crossing_fails():
+    with pytest.raises(BenchError):
+        gated.find_trip(lambda value: 0, 0.25)
+
+
+def test_inverted_output_fails():
+    with pytest.raises(BenchError):
+        gated.find_trip(lambda value: int(value < 0.25), 0.25)
+
+
+class FakeSimulator:
+    """Reads a gate as 1 when its TEST level is above the trip level of its code."""
+
+    def __init__(self, trips):
+        self.trips = trips
+        self.sequences = []
+
+    def run(self, sequence, name, temperature=None):
+        self.sequences.append(sequence)
+        results = {}
+        for index, gate in enumerate(sequence.gates):
+            above = sequence.test_of(index) > self.trips[sequence.code_of(index)]
+            results[f"bit{index}"] = sequence.dvdd if above else 0.0
+        return results
+
+
+def test_side_by_side_searches_keep_their_codes():
+    simulator = FakeSimulator({17: 0.2531, 16: 0.2305})
+    trimmed, untrimmed = gated.trip_levels(simulator, [(17, 0.25), (16, 0.2525)], 3.3, 1.2)
+    assert trimmed == pytest.approx(0.2531, abs=0.0005)
+    assert untrimmed == pytest.approx(0.2305, abs=0.0005)
+    first = simulator.sequences[0]
+    assert [gate.code for gate in first.gates] == [17, 17, 16, 16]
+    assert len(simulator.sequences) < 10
+
+
+def test_trip_levels_swapped_targets():
+    simulator = FakeSimulator({17: 0.2531, 16: 0.2305})
+    untrimmed, trimmed = gated.trip_levels(simulator, [(16, 0.2525), (17, 0.25)], 3.3, 1.2)
+    assert trimmed == pytest.approx(0.2531, abs=0.0005)
+    assert untrimmed == pytest.approx(0.2305, abs=0.0005)
+
+
+def test_code_and_test_move_between_their_gates():
+    run = sequence(gates=[Gate(code=3, test=0.24), Gate(code=9, test=0.26), Gate(code=17, test=0.25)])
+    for index in (1, 2):
+        test_time, code_time = run.setup_time(index)
+        clk_fall_before = run.gate_start(index - 1) + gated.CLK_FALL
+        assert run.gate_start(index - 1) + gated.INH_RISE < test_time < run.gate_start(index)
+        assert code_time < clk_fall_before
+        if index >= 2:
+            assert code_time > run.gate_start(index - 2) + gated.CLK_FALL
+    text = gated.deck(run, Path("h.spice"), Path("n.spice"), "t")
+    assert "vtest test_supply 0 pwl(0.0000n 0.24" in text
+    # code 3, 9, 17: bit 4 is 0, 0, 1 and bit 0 is 1, 1, 1
+    assert "vcode_in0 code_in0_drive 0 1.2" in text
+    assert "vcode_in4 code_in4_drive 0 pwl(0.0000n 0 " in text
+
+
+def test_worst_shift_either_order_and_sign():
+    assert gated.worst_shift(0.25, [0.26, 0.23]) == pytest.approx(-0.02)
+    assert gated.worst_shift(0.25, [0.23, 0.26]) == pytest.approx(-0.02)
+    assert gated.worst_shift(0.25, [0.262, 0.245]) == pytest.approx(0.012)
+    assert gated.worst_shift(0.25, [0.245, 0.262]) == pytest.approx(0.012)
+    with pytest.raises(BenchError):
+        gated.worst_shift(0.25, [])
+
+
+def test_peak_bounce_either_sign_and_order():
+    results = {"bounce_high0": 0.010, "bounce_low0": -0.031, "bounce_high1": 0.025, "bounce_low1": -0.002}
+    assert gated.peak_bounce(results, 2) == pytest.approx(0.031)
+    swapped = {"bounce_high0": 0.025, "bounce_low0": -0.002, "bounce_high1": 0.010, "bounce_low1": -0.031}
+    assert gated.peak_bounce(swapped, 2) == pytest.approx(0.031)
+    with pytest.raises(BenchError):
+        gated.peak_bounce({"bounce_high0": 0.01}, 1)
+
+
+# stimulus timing
+
+def crossings(waveform, level):
+    points = waveform.points
+    times = []
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if (v0 - level) * (v1 - level) < 0:
+            times.append(t0 + (level - v0) / (v1 - v0) * (t1 - t0))
+    return times
+
+
+def test_gate_edges_in_order():
+    waves = gated.stimulus(sequence())
+    start = gated.FIRST_GATE
+    rst, inh, clk = (crossings(waves[name], 0.6) for name in ("rst", "inh", "clk"))
+    assert rst[:2] == pytest.approx([start + 0.1, start + 2.6])
+    assert inh[0] == pytest.approx(start + 0.6)
+    assert clk[:2] == pytest.approx([start + 10.1, start + 15.1])
+    assert inh[1] == pytest.approx(start + 16.1)
+    assert rst[2] == pytest.approx(start + gated.PERIOD + 0.1)
+
+
+def test_code_is_loaded_before_the_first_gate():
+    waves = gated.stimulus(sequence(load_code=5))
+    clk = crossings(waves["clk"], 0.6)
+    assert clk[1] < gated.FIRST_GATE
+    assert [level for _, level in waves["load"].points] == [1.2]
+    assert [level for _, level in waves["rstn"].points] == [1.2]
+
+
+def test_search_starts_from_reset_without_load():
+    waves = gated.stimulus(sequence(calibrate=True))
+    assert crossings(waves["rstn"], 0.6) == pytest.approx([gated.RSTN_RISE + 0.1])
+    assert [level for _, level in waves["load"].points] == [0.0]
+    assert crossings(waves["clk"], 0.6)[0] == pytest.approx(gated.FIRST_GATE + gated.STROBE + 0.1)
+
+
+def test_counter_phase_steps_each_gate():
+    waves = gated.stimulus(sequence(gates=[Gate(), Gate(), Gate()], phase_offset=5.25))
+    rises = crossings(waves["counter"], 0.6)
+    firsts = []
+    for index in range(3):
+        start = gated.FIRST_GATE + index * gated.PERIOD
+        firsts.append(min(time for time in rises if time > start) - start)
+    assert firsts == pytest.approx([5.35, 5.85, 6.35])
+
+
+def test_counter_stops_with_inhibit():
+    waves = gated.stimulus(sequence())
+    start = gated.FIRST_GATE
+    rises = crossings(waves["counter"], 0.6)
+    assert all(start <= time <= start + gated.INH_RISE + gated.EDGE for time in rises if time < start + 100)
+    assert len([time for time in rises if time < start + 100]) == 4
+
+
+def test_avalanche_outside_gate_fails():
+    with pytest.raises(BenchError):
+        gated.stimulus(sequence(gates=[Gate(12.0, 1)]))
+
+
+def test_dvdd_wave_amplitude():
+    waves = gated.stimulus(sequence(dvdd_wave=0.1))
+    levels = {round(level, 6) for _, level in waves["wave"].points}
+    assert levels == {0.0, 0.05, -0.05}
+
+
+def test_deck_loads_code_bits_in_order():
+    text = gated.deck(sequence(load_code=0b10110), Path("h.spice"), Path("n.spice"), "t")
+    assert "vcode_in4 code_in4_drive 0 1.2" in text
+    assert "vcode_in3 code_in3_drive 0 0" in text
+    assert "vcode_in0 code_in0_drive 0 0" in text
+    assert "vcode_in1 code_in1_drive 0 1.2" in text
+    assert ".tran 5n " in text and text.split(".tran")[1].split("\n")[0].endswith(" 0 5n")
+
+
+def test_hold_read_before_next_gate():
+    run = sequence(gates=[Gate(), Gate(), Gate()])
+    assert run.read_time(0) == pytest.approx(gated.FIRST_GATE + 505)
+    assert run.read_time(2) == pytest.approx(gated.FIRST_GATE + 2 * gated.PERIOD + 30)
+
+
+# running ngspice
+
+def fake_ngspice(folder, script):
+    binary = folder / "bin"
+    binary.mkdir()
+    path = binary / "ngspice"
+    path.write_text("#!/bin/sh\n" + script)
+    path.chmod(path.stat().st_mode | stat.S_IEXEC)
+    return binary
+
+
+def simulator(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.option seed=3\n.temp 27\n.param vdd=3.3\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n")
+    return gated.Simulator(tmp_path / "run", header, netlist, -20)
+
+
+def test_header_temperature_is_replaced(tmp_path):
+    run = simulator(tmp_path)
+    text = run.header_at(85).read_text()
+    assert ".temp 85" in text and ".temp 27" not in text and ".option seed=3" in text
+
+
+def test_header_without_temperature_fails(tmp_path):
+    run = simulator(tmp_path)
+    run.header.write_text("* tt\n.option seed=3\n")
+    with pytest.raises(BenchError):
+        run.header_at(27)
+
+
+def test_garbled_ngspice_output_fails(tmp_path, monkeypatch):
+    binary = fake_ngspice(tmp_path, "echo 'result done $&done'\necho 'result code4 1.2'\n")
+    monkeypatch.setenv("PATH", f"{binary}{os.pathsep}{os.environ['PATH']}")
+    with pytest.raises(BenchError):
+        gated.trim(simulator(tmp_path), 3.3, 1.2)
+
+
+def test_crashed_ngspice_fails(tmp_path, monkeypatch):
+    binary = fake_ngspice(tmp_path, "echo 'Circuit: x'\nexit 1\n")
+    monkeypatch.setenv("PATH", f"{binary}{os.pathsep}{os.environ['PATH']}")
+    with pytest.raises(BenchError):
+        gated.trim(simulator(tmp_path), 3.3, 1.2)
+
+
+def test_trim_reads_code_from_a_run(tmp_path, monkeypatch):
+    lines = ["result done 1.19", "result code4 0.0", "result code3 1.2", "result code2 1.2",
+             "result code1 0.0", "result code0 1.18", "result anode_max 3.4", "result anode_min -0.02"]
+    binary = fake_ngspice(tmp_path, "".join(f"echo '{line}'\n" for line in lines))
+    monkeypatch.setenv("PATH", f"{binary}{os.pathsep}{os.environ['PATH']}")
+    run = simulator(tmp_path)
+    code, _ = gated.trim(run, 3.3, 1.2)
+    assert code == 0b01101
+    deck = (run.folder / "01_trim.sp").read_text()
+    assert ".temp 27" in (run.folder / "header_27C.spice").read_text()
+    assert "vcal cal_drive 0 1.2" in deck and f"vtest test_supply 0 {gated.THRESHOLD}" in deck
+
+
+def test_command_without_environment_fails(monkeypatch, capsys):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.delenv(name, raising=False)
+    assert command.main(["function"]) == 1
+    assert command.main(["nonsense"]) == 2
