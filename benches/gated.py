@@ -138,14 +138,19 @@ def stimulus(sequence):
     wave = Waveform(0.0, edge=WAVE_EDGE)
     trigger = Waveform(0.0, edge=0.05)
 
-    # A search starts from reset. A loaded code needs no reset: LOAD stays high, so every falling
-    # CLK edge, the first one before any gate, loads the same code again.
+    # A search starts from reset and, to show that it ignores a loaded code, after a load pulse. A loaded
+    # code for a measurement needs no reset: LOAD stays high, so every falling CLK edge, the first one
+    # before any gate, loads the same code again.
     if sequence.calibrate:
         rstn.set(RSTN_RISE, high)
+        if sequence.load_code is not None:
+            load.set(LOAD_CLOCK - 2.0, high)
+            load.set(LOAD_CLOCK + 10.0, 0.0)
     else:
         rstn = Waveform(high)
+        if sequence.loads:
+            load = Waveform(high)
     if sequence.loads:
-        load = Waveform(high)
         clk.set(LOAD_CLOCK, high)
         clk.set(LOAD_CLOCK + 5.0, 0.0)
 
@@ -254,7 +259,7 @@ def deck(sequence, header, netlist, title):
         f".tran {MAXIMUM_STEP:g}n {sequence.stop:.3f}n 0 {MAXIMUM_STEP:g}n",
         ".control",
         "save v(out) v(code4) v(code3) v(code2) v(code1) v(code0) v(done) v(xboard.anode)"
-        " v(xboard.vss) v(xboard.test) v(xboard.clk) v(xboard.out)",
+        " v(xboard.vss) v(xboard.test) v(xboard.clk)",
         "run",
         "let bounce = v(xboard.vss) - v(xboard.test)",
     ]
@@ -270,7 +275,10 @@ def deck(sequence, header, netlist, title):
             measures.append((f"strobe{index}",
                              f"when v(xboard.clk)={high / 2} rise=1 from={start + STROBE - 1:.3f}n"))
             measures.append((f"out_rise{index}",
-                             f"when v(xboard.out)={high / 2} rise=1 from={start + STROBE - 1:.3f}n"))
+                             f"when v(out)={high / 2} rise=1 from={start + STROBE - 1:.3f}n"))
+    if sequence.calibrate and len(sequence.gates) > 1:
+        for bit in (4, 3, 2, 1, 0):
+            measures.append((f"start_code{bit}", f"find v(code{bit}) at={sequence.gate_start(1) - 5.0:.3f}n"))
     end = sequence.stop - 1.0
     for bit in (4, 3, 2, 1, 0):
         measures.append((f"code{bit}", f"find v(code{bit}) at={end:.3f}n"))
@@ -333,12 +341,10 @@ def read_bits(results, count, supply):
     return [logic_level(require(results, f"bit{index}"), supply) for index in range(count)]
 
 
-def read_code(results, supply):
-    if logic_level(require(results, "done"), supply) != 1:
-        raise BenchError("the trim search did not raise DONE")
+def read_code(results, supply, prefix="code"):
     code = 0
     for bit in (4, 3, 2, 1, 0):
-        code = (code << 1) | logic_level(require(results, f"code{bit}"), supply)
+        code = (code << 1) | logic_level(require(results, f"{prefix}{bit}"), supply)
     return code
 
 
@@ -404,12 +410,21 @@ class Simulator:
         return parse_results(log)
 
 
+# loaded before every search, which must still start from 10000
+PRELOAD = 0b01111
+
+
 def trim(simulator, avdd, dvdd, phase_offset=0.0):
     """The search at 27 C with the cathode 1 V below breakdown and TEST at the threshold."""
     sequence = Sequence(gates=[Gate() for _ in range(6)], avdd=avdd, dvdd=dvdd,
-                        cathode=BREAKDOWN - 1.0, test=THRESHOLD, calibrate=True,
+                        cathode=BREAKDOWN - 1.0, test=THRESHOLD, calibrate=True, load_code=PRELOAD,
                         phase_offset=phase_offset, hold_read=False)
     results = simulator.run(sequence, "trim", temperature=27)
+    start = read_code(results, dvdd, prefix="start_code")
+    if start != MIDSCALE:
+        raise BenchError(f"the search started from {start:05b} after a load of {PRELOAD:05b}, not from 10000")
+    if logic_level(require(results, "done"), dvdd) != 1:
+        raise BenchError("the trim search did not raise DONE")
     return read_code(results, dvdd), results
 
 

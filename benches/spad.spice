@@ -15,9 +15,9 @@
 .param breakdown=18.94 series=300 latching=100u
 cjunction ANODE CATHODE {1.465p / sqrt(1 + bias / 0.99)}
 
-* forward conduction of the junction, about 1e-17 A/um2 of saturation current
+* forward conduction, about 1e-17 A/um2 of saturation current and 10 ohm through the n-tub
 dforward ANODE CATHODE spad_forward
-.model spad_forward d(is=2e-14 n=1 cjo=0)
+.model spad_forward d(is=2e-14 n=1 rs=10 cjo=0)
 
 * avalanche state, set by a trigger and held while the current exceeds the latching current
 bstate state_drive 0 v = (v(TRIGGER) > 0.5 || (v(state) > 0.5 && (v(CATHODE, ANODE) - breakdown) > series*latching)) ? 1 : 0

@@ -69,12 +69,6 @@ def test_code_is_read_msb_first():
     assert gated.read_code(results, 1.2) == 0b10110
 
 
-def test_code_needs_done():
-    results = {"done": 0.0, "code4": 1.2, "code3": 0.0, "code2": 0.0, "code1": 0.0, "code0": 0.0}
-    with pytest.raises(BenchError):
-        gated.read_code(results, 1.2)
-
-
 def test_wrong_bits_count_undecided_gates():
     assert gated.wrong_bits([1, 0, 1, 0], [1, 0, 0, 0]) == 1
     assert gated.wrong_bits([1, 0, 1, 0], [0, 1, 0, 1]) == 4
@@ -214,7 +208,7 @@ def test_code_is_loaded_before_the_first_gate():
     assert [level for _, level in waves["rstn"].points] == [1.2]
 
 
-def test_search_starts_from_reset_without_load():
+def test_search_starts_from_reset():
     waves = gated.stimulus(sequence(calibrate=True))
     assert crossings(waves["rstn"], 0.6) == pytest.approx([gated.RSTN_RISE + 0.1])
     assert [level for _, level in waves["load"].points] == [0.0]
@@ -311,10 +305,15 @@ def test_crashed_ngspice_fails(tmp_path, monkeypatch):
         gated.trim(simulator(tmp_path), 3.3, 1.2)
 
 
-def test_trim_reads_code_from_a_run(tmp_path, monkeypatch):
-    lines = ["result done 1.19", "result code4 0.0", "result code3 1.2", "result code2 1.2",
+def trim_output(done=1.19, start=(1.2, 0.0, 0.0, 0.0, 0.0)):
+    lines = [f"result done {done}", "result code4 0.0", "result code3 1.2", "result code2 1.2",
              "result code1 0.0", "result code0 1.18", "result anode_max 3.4", "result anode_min -0.02"]
-    binary = fake_ngspice(tmp_path, "".join(f"echo '{line}'\n" for line in lines))
+    lines += [f"result start_code{bit} {level}" for bit, level in zip((4, 3, 2, 1, 0), start)]
+    return "".join(f"echo '{line}'\n" for line in lines)
+
+
+def test_trim_reads_code_from_a_run(tmp_path, monkeypatch):
+    binary = fake_ngspice(tmp_path, trim_output())
     monkeypatch.setenv("PATH", f"{binary}{os.pathsep}{os.environ['PATH']}")
     run = simulator(tmp_path)
     code, _ = gated.trim(run, 3.3, 1.2)
@@ -322,6 +321,28 @@ def test_trim_reads_code_from_a_run(tmp_path, monkeypatch):
     deck = (run.folder / "01_trim.sp").read_text()
     assert ".temp 27" in (run.folder / "header_27C.spice").read_text()
     assert "vcal cal_drive 0 1.2" in deck and f"vtest test_supply 0 {gated.THRESHOLD}" in deck
+    # the search runs after a load of 01111
+    assert "vcode_in4 code_in4_drive 0 0" in deck and "vcode_in0 code_in0_drive 0 1.2" in deck
+
+
+def test_trim_needs_done(tmp_path, monkeypatch):
+    binary = fake_ngspice(tmp_path, trim_output(done=0.0))
+    monkeypatch.setenv("PATH", f"{binary}{os.pathsep}{os.environ['PATH']}")
+    with pytest.raises(BenchError):
+        gated.trim(simulator(tmp_path), 3.3, 1.2)
+
+
+def test_search_must_start_from_midscale(tmp_path, monkeypatch):
+    binary = fake_ngspice(tmp_path, trim_output(start=(0.0, 1.2, 1.2, 1.2, 1.2)))
+    monkeypatch.setenv("PATH", f"{binary}{os.pathsep}{os.environ['PATH']}")
+    with pytest.raises(BenchError):
+        gated.trim(simulator(tmp_path), 3.3, 1.2)
+
+
+def test_search_loads_then_releases_load():
+    waves = gated.stimulus(sequence(calibrate=True, load_code=gated.PRELOAD))
+    load, clk = crossings(waves["load"], 0.6), crossings(waves["clk"], 0.6)
+    assert load[0] < clk[0] < clk[1] < load[1] < gated.FIRST_GATE
 
 
 def test_command_without_environment_fails(monkeypatch, capsys):

@@ -1,0 +1,112 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in it. They worked concrete cases
+through it and reported eleven faults, each with its failing case, and the plan was fixed before the first
+cut. A second reading of the plan added three cases on bounce and on the trip measurement (rows 12 to 14).
+The table keeps each finding with the fix as it is built and the run that covers it. Runs are named as
+bench and corner; "every corner" means tt, ss_cold and ff_hot in the sign-off run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - 1
+     - A 20 uA static tail charges the latch outputs with about 10 uA at ss_cold, so CLK to OUT takes
+       3.2 to 4.8 ns and small trim decisions outlast the 5 ns CLK high.
+     - Blocks strobe_delay, threatens residual_offset
+     - The tail is a pMOS controlled source of 100 uA that conducts only while INH_H is low, with its
+       switch at the drain and a cancelling MIM on VBP. Latch nodes are 7 to 9 fF without wiring.
+     - delay bench at every corner; comparator bench's regen_1mv_ns (a 1 mV decision) at ss_cold
+   * - 2
+     - DAC full scale was 62% of a side current, so at code 31 the sinking side kept about half its current.
+     - Degrades margin
+     - Pair at about 0.4 V overdrive (gm 246 uS at tt), LSB 2.5 mV, full scale 39% of a side at every
+       corner. The single-sided DAC with a 15.5 LSB pedestal stays.
+     - trim_dac bench's fullscale_pct at every corner; model bench at codes 0, 15 and 31 is not built yet
+   * - 3
+     - A cathode step inside a run couples about 0.8 V into the anode, above 3.63 V while inhibited or as a
+       false avalanche in a gate.
+     - Blocks anode_high
+     - The cathode is constant within every run: the function bench runs 0.5 V and 1.5 V overvoltage as
+       two transients, and the trim runs hold it 1 V below breakdown. Only the powerup bench moves it, while
+       inhibited, at 10 mV/ns.
+     - function bench, every corner; powerup bench's anode_max_v
+   * - 4
+     - A bias branch with two stacked diodes on the rppd has 1.0 V across the resistor at ss_cold, 0.6 times
+       the typical current and 19 to 29% change for a 300 mV step.
+     - Degrades margin
+     - One diode-connected hv pMOS reference on the resistor, the nMOS side through a mirror. Bias is 0.78
+       and 1.26 times typical at ss_cold and ff_hot, and moves 11.9 to 14.0% for 300 mV.
+     - trim_dac bench's bias_step_pct at every corner; supply bench
+   * - 5
+     - Trim rows alone took about 100 CPU minutes and the whole run about 210, over 120 minutes on 2 cores.
+     - Blocks CI on a small machine
+     - Maximum step 5 ns in quiet stretches, one-gate trial transients shared by the trimmed and untrimmed
+       searches, a smaller search logic. A gate period still costs about 35 s of CPU, so the budget of 150
+       CPU minutes is not met.
+     - the CI run time in the README (open)
+   * - 6
+     - Reset-switch injection shifts the untrimmed trip 10 to 14 mV to one side, and the trim range at the
+       lowest LSB is 36 mV against 38 mV needed.
+     - Degrades yield
+     - Half-width dummy on RST_HB: the anode step at RST falling is 3.2 mV with it and 31 mV without it.
+     - quench bench's injection_mv; trim bench's untrimmed_mv over 20 samples
+   * - 7
+     - .noise integrated to 10 GHz reads about 2.5 mV and fails the stretch row for the wrong reason.
+     - Stretch row only
+     - The noise bench integrates from 1 kHz to 330 MHz, half the inverse of the 1.5 ns integration, and says
+       so in the deck.
+     - noise bench, every corner
+   * - 8
+     - A dark count in a 6 ns reset pulse reads 1 when RST falls, so the window is about 15 ns.
+     - Breaks the 10 ns gate
+     - The gate opens at RST rising, RST falls at 2.5 ns and the strobe comes at 10 ns.
+     - gates bench, two avalanches inside the reset pulse (at 1 and 2 ns)
+   * - 9
+     - Without DVDD the level shifters power up in random states, arming the SPAD on the reset switch or
+       driving 0.4 mA from AVDD into TEST.
+     - Stresses the SPAD
+     - level_up powers up with OUT_H low from any latch state, so INH_H is high and RST_H and CLK_H are low.
+       The datasheet also holds the cathode at no less than AVDD less 0.4 V until its bias is on, since the
+       inhibited anode at AVDD would otherwise forward-bias the junction.
+     - level_up bench at every corner; powerup bench in both supply orders
+   * - 10
+     - With INH falling before RST rose, the inhibit's charge landed on a floating anode at AVDD, 10 mV short
+       of 3.63 V at ff_hot.
+     - Degrades margin
+     - INH falls 0.5 ns after RST rises, onto a held node.
+     - function bench's anode_max_v at ff_hot
+   * - 11
+     - A search started from a loaded code overcorrects, and five decisions leave one LSB, not half.
+     - Wrong state after a second trim
+     - The first falling CLK edge with CAL high loads 10000 whatever the code was, and the budget counts one
+       LSB of quantisation.
+     - every trim run on transistors loads 01111 first and fails unless the code after the first gate is
+       10000 (function, gates, delay, trim, supply and bounce benches); the logic bench is not built yet
+   * - 12
+     - Bounce at the strobe is absorbed into the code during the search. If the counter load restarts at
+       every RST edge, the trip measurement sees the same bounce and the residual hides it.
+     - Can hide a 30 mV error
+     - The counter clock's phase steps 0.5 ns from gate to gate in every bench, and the trip gates start
+       5.25 ns away from the search gates, half a counter period. Bounce gets 5 mV of the 12 mV margin in
+       the threshold budget.
+     - trim bench and bounce bench, every corner
+   * - 13
+     - A bisection confined to the 16 mV around the expected trip reports a 40 mV error as 8 mV.
+     - Can hide a failing residual
+     - The trip search first checks that the two ends read opposite bits, doubles the interval up to
+       ±256 mV until they do, and fails the run if no crossing is found or the bits are inverted.
+     - tests/test_gated.py (far trip, no crossing, inverted output); trim and supply benches
+   * - 14
+     - With no stated size, a bench with a few small inverters meets the load's description and moves VSS
+       by a fraction of a millivolt.
+     - Can hide false 1s
+     - The counter bank is stated: 32 counters of 16 bits at 100 MHz switch 3.2 pF, or 3.9 pC per edge.
+       The bounce bench prints the VSS-to-TEST excursion and fails the run below 50 mV.
+     - bounce bench's vss_bounce_mv, every corner
