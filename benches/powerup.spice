@@ -6,12 +6,12 @@ Isalt power-up: AVDD before DVDD, then DVDD before AVDD, the cathode on last and
 * DVDD off 8.5 to 9 us, AVDD off 10 to 11 us.
 * DVDD first: DVDD 12 to 12.5 us, AVDD 14 to 15 us, cathode bias 16 us, cathode bias off 19 us,
 * AVDD off 21.5 to 22.5 us, DVDD off 23.5 to 24 us.
-* Until its bias is on, the cathode follows AVDD less 0.4 V, as the datasheet requires: the inhibit holds the
-* anode at AVDD, so a cathode at 0 V would take the inhibit current through the SPAD junction.
+* Until its bias is on, the cathode follows AVDD less 0.2 V, the lowest that the datasheet allows: the
+* inhibit holds the anode at AVDD, so a cathode at 0 V would take the inhibit current through the junction.
 * The bias moves at 10 mV/ns. Logic inputs follow DVDD, INH held high.
-.param standby = {vdd - 0.4}
-.param swing = {(19.44 - vdd + 0.4) / 1e7}
-.param lag = {0.4 / vdd * 1u}
+.param standby = {vdd - 0.2}
+.param swing = {(19.44 - vdd + 0.2) / 1e7}
+.param lag = {0.2 / vdd * 1u}
 vavdd avdd_supply 0 pwl(0 0 1u {vdd} 10u {vdd} 11u 0 14u 0 15u {vdd} 21.5u {vdd} 22.5u 0)
 vdvdd dvdd_supply 0 pwl(0 0 2u 0 2.5u {dvdd} 8.5u {dvdd} 9u 0 12u 0 12.5u {dvdd} 23.5u {dvdd} 24u 0)
 vtest test_supply 0 0
@@ -37,7 +37,7 @@ vtrigger trigger 0 0
 xboard avdd_supply dvdd_supply test_supply cathode_supply vref_supply
 + rst_drive inh_drive clk_drive cal_drive load_drive rstn_drive
 + code_in4_drive code_in3_drive code_in2_drive code_in1_drive code_in0_drive
-+ counter_clock_drive trigger out code4 code3 code2 code1 code0 done isalt_board
++ counter_clock_drive trigger out code4 code3 code2 code1 code0 done isalt_board spad_saturation=2e-14
 
 .tran 5n 25u 0 5n
 .control

@@ -116,10 +116,9 @@ Supplies and sequencing
 
 Apply AVDD and DVDD in either order, then the cathode bias, and remove them in the reverse order. With
 DVDD absent the level shifters hold the SPAD inhibited and the reset switch open, so no current flows from
-AVDD to TEST. While AVDD is up, the cathode must stay no lower than AVDD less 0.4 V until its bias is
+AVDD to TEST. While AVDD is up, the cathode must stay no lower than AVDD less 0.2 V until its bias is
 applied, because the inhibited anode sits at AVDD and would otherwise forward-bias the junction through the
-inhibit switch (366 uA in the first version of the powerup bench at tt). A boost converter fed from AVDD
-holds its output there while it is disabled.
+inhibit switch (366 uA with the cathode at 0 V in a first version of the powerup bench at tt).
 
 SPAD assumed
 ------------

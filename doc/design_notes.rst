@@ -47,9 +47,10 @@ Forward-biased SPAD before the cathode bias
    The powerup bench first held the cathode at 0 V until its bias ramped. The inhibit then pulled the anode
    towards AVDD through the forward-biased junction, AVDD drew 366 uA and the anode stopped at 0.87 V
    (powerup bench, tt, first version). Nothing in the macro can stop this, because inhibiting the anode
-   is what keeps the SPAD safe. The datasheet now requires the cathode to stay no lower than AVDD less
-   0.4 V until its bias is applied, which a boost converter fed from AVDD does while it is disabled, and
-   the powerup bench follows that sequence and prints the junction's forward current.
+   is what keeps the SPAD safe, so the datasheet sets the cathode's level before its bias. With the cathode
+   at AVDD less 0.4 V the junction still passed 8 uA at ff_hot (powerup bench, second version). The datasheet
+   now requires no less than AVDD less 0.2 V, which the powerup bench follows while it prints the junction's
+   forward current.
 
 Benches and flow
 ----------------

@@ -73,7 +73,7 @@ bench and corner; "every corner" means tt, ss_cold and ff_hot in the sign-off ru
        driving 0.4 mA from AVDD into TEST.
      - Stresses the SPAD
      - level_up powers up with OUT_H low from any latch state, so INH_H is high and RST_H and CLK_H are low.
-       The datasheet also holds the cathode at no less than AVDD less 0.4 V until its bias is on, since the
+       The datasheet also holds the cathode at no less than AVDD less 0.2 V until its bias is on, since the
        inhibited anode at AVDD would otherwise forward-bias the junction.
      - level_up bench at every corner; powerup bench in both supply orders
    * - 10
