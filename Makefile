@@ -18,7 +18,7 @@ RUN_CONFIGS := $(filter-out $(LOCKED),$(CONFIGS))
 # a failed netlist must not stay behind as up to date
 .DELETE_ON_ERROR:
 
-.PHONY: all netlists logic run test pytest signoff clean
+.PHONY: all netlists logic run test pytest signoff plots clean
 
 all: netlists logic
 
@@ -46,6 +46,10 @@ build/logic/trim_sar.spice: build/logic/trim_sar.v logic/verilog_to_spice.py
 run: all
 	signoff sim signoff/isalt.toml function --corner tt
 	@grep -h '^bits\|^code\|^wrong' build/signoff/isalt.sim.function/spec/function/tt/command.log
+
+# doc/function_tt.png, from the waveforms of the last function run at tt
+plots:
+	$(PYTHON) doc/plot_function.py
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -29,7 +29,7 @@ cbranch4 branch4 VSS 0.8p
 .subckt isalt_board AVDD_SUPPLY DVDD_SUPPLY TEST_SUPPLY CATHODE_SUPPLY VREF_SUPPLY
 + RST_DRIVE INH_DRIVE CLK_DRIVE CAL_DRIVE LOAD_DRIVE RSTN_DRIVE
 + CODE_IN4_DRIVE CODE_IN3_DRIVE CODE_IN2_DRIVE CODE_IN1_DRIVE CODE_IN0_DRIVE
-+ COUNTER_CLOCK_DRIVE TRIGGER OUT CODE4 CODE3 CODE2 CODE1 CODE0 DONE cathode_bias=19.44 spad_saturation=1e-30
++ COUNTER_CLOCK_DRIVE TRIGGER OUT CODE4 CODE3 CODE2 CODE1 CODE0 DONE cathode_bias=19.44 spad_forward=0
 
 * bond wires
 xbond_avdd AVDD_SUPPLY AVDD bond_wire
@@ -59,7 +59,7 @@ vsense_dvdd DVDD DVDD_MACRO 0
 xdut ANODE TEST VREF CLK RST INH OUT CAL LOAD CODE_IN4 CODE_IN3 CODE_IN2 CODE_IN1 CODE_IN0
 + RSTN CODE4 CODE3 CODE2 CODE1 CODE0 DONE AVDD_MACRO DVDD_MACRO VSS isalt_top
 
-xspad ANODE CATHODE TRIGGER spad bias={cathode_bias} saturation={spad_saturation}
+xspad ANODE CATHODE TRIGGER spad bias={cathode_bias} forward={spad_forward}
 xcounters COUNTER_CLOCK DVDD VSS counter_bank
 
 * next stages on the outputs

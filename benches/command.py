@@ -60,7 +60,8 @@ def function(simulator, setting):
     for overvoltage in (0.5, 1.5):
         gates = [Gate(4.0, 1), Gate(None, 0), Gate(9.0, 1), Gate(None, 0)]
         sequence = Sequence(gates=gates, avdd=setting["avdd"], dvdd=setting["dvdd"],
-                            cathode=BREAKDOWN + overvoltage, load_code=code)
+                            cathode=BREAKDOWN + overvoltage, load_code=code,
+                            waveforms=f"function_{overvoltage:g}V.data")
         results = simulator.run(sequence, f"function_{overvoltage:g}V")
         bits = bits_of(results, len(gates), setting["dvdd"])
         print(f"bits at {overvoltage:g} V overvoltage: {bits}", flush=True)

@@ -58,6 +58,7 @@ class Sequence:
     dvdd_wave: float = 0.0
     hold_read: bool = True
     delay_gates: tuple = ()
+    waveforms: str | None = None
 
     def gate_start(self, index):
         return FIRST_GATE + index * PERIOD
@@ -258,11 +259,16 @@ def deck(sequence, header, netlist, title):
         "",
         f".tran {MAXIMUM_STEP:g}n {sequence.stop:.3f}n 0 {MAXIMUM_STEP:g}n",
         ".control",
-        "save v(out) v(code4) v(code3) v(code2) v(code1) v(code0) v(done) v(xboard.anode)"
-        " v(xboard.vss) v(xboard.test) v(xboard.clk)",
-        "run",
-        "let bounce = v(xboard.vss) - v(xboard.test)",
     ]
+    saved = ["v(out)", "v(code4)", "v(code3)", "v(code2)", "v(code1)", "v(code0)", "v(done)",
+             "v(xboard.anode)", "v(xboard.vss)", "v(xboard.test)", "v(xboard.clk)"]
+    drawn = ["v(xboard.anode)", "v(xboard.vref)", "v(xboard.xdut.outp)", "v(xboard.xdut.outn)", "v(out)",
+             "v(xboard.clk)"]
+    if sequence.waveforms:
+        saved += [node for node in drawn if node not in saved]
+    lines += [f"save {' '.join(saved)}", "run", "let bounce = v(xboard.vss) - v(xboard.test)"]
+    if sequence.waveforms:
+        lines.append(f"wrdata {sequence.waveforms} {' '.join(drawn)}")
     measures = []
     for index, _ in enumerate(sequence.gates):
         measures.append((f"bit{index}", f"find v(out) at={sequence.read_time(index):.3f}n"))

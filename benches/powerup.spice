@@ -37,7 +37,7 @@ vtrigger trigger 0 0
 xboard avdd_supply dvdd_supply test_supply cathode_supply vref_supply
 + rst_drive inh_drive clk_drive cal_drive load_drive rstn_drive
 + code_in4_drive code_in3_drive code_in2_drive code_in1_drive code_in0_drive
-+ counter_clock_drive trigger out code4 code3 code2 code1 code0 done isalt_board spad_saturation=2e-14
++ counter_clock_drive trigger out code4 code3 code2 code1 code0 done isalt_board spad_forward=1
 
 .tran 5n 25u 0 5n
 .control

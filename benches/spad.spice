@@ -11,15 +11,17 @@
 * Avalanche. A trigger starts a current (Vk - Va - 18.94 V) / 300 ohm from cathode to anode, which stops
 * once it falls below the 100 uA latching current. At 0.5 V overvoltage the anode then ends 30 mV short of
 * the overvoltage, after a ramp of about 0.1 ns on the anode's 370 fF.
-.subckt spad ANODE CATHODE TRIGGER bias=19.44 saturation=1e-30
+.subckt spad ANODE CATHODE TRIGGER bias=19.44 forward=0
 .param breakdown=18.94 series=300 latching=100u
 cjunction ANODE CATHODE {1.465p / sqrt(1 + bias / 0.99)}
 
-* Forward conduction through 10 ohm of n-tub. Only the powerup bench, where the junction can be forward
-* biased, gives it the real saturation current of about 1e-17 A/um2 (saturation=2e-14). Elsewhere the
-* junction stays far in reverse, and there the real diode stopped ngspice with a too small time step.
+* Forward conduction, about 1e-17 A/um2 of saturation current through 10 ohm of n-tub. Only the powerup
+* bench, where the junction can be forward biased, draws it in (forward=1). Elsewhere the junction stays
+* far in reverse, and there the diode stopped ngspice with a too small time step even at 1e-30 A.
+.if (forward == 1)
 dforward ANODE CATHODE spad_forward
-.model spad_forward d(is={saturation} n=1 rs=10 cjo=0)
+.model spad_forward d(is=2e-14 n=1 rs=10 cjo=0)
+.endif
 
 * avalanche state, set by a trigger and held while the current exceeds the latching current
 bstate state_drive 0 v = (v(TRIGGER) > 0.5 || (v(state) > 0.5 && (v(CATHODE, ANODE) - breakdown) > series*latching)) ? 1 : 0

@@ -64,8 +64,10 @@ SPAD state resistor in .noise
 Junction diode and a 5 ns step
    With the SPAD junction drawn as a diode with its capacitance, the trim search stopped with "timestep too
    small" on that diode once the maximum step was raised from 1 ns to 5 ns (function bench, tt). The
-   junction capacitance is now a capacitor at the run's cathode bias, and a diode with no capacitance keeps
-   the forward conduction.
+   junction capacitance is now a capacitor at the run's cathode bias. A diode with no capacitance, kept for
+   the forward path, stopped the gates bench at ff_hot and the trim bench at -20 C in the same way, even
+   with 1e-30 A of saturation current (sign-off runs that were stopped), so only the powerup bench, where
+   the junction can be forward biased, draws the diode in.
 
 Machine's default kit in make
    The shell on this machine sets PDK to another kit. xschem then wrote every device as "IS MISSING" and
