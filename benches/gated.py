@@ -27,6 +27,13 @@ WAVE_EDGE = 1.0
 READ_AFTER_GATE = 30.0
 HOLD_READ = 505.0
 
+INTEGRATION = ".option method=gear"
+
+# A long run can stop with "timestep too small" about 11 ns into a gate, at any corner and on a different
+# gate each time, while the same gates run alone pass. Such a run is run again with the other integration
+# method, then with the tighter tolerance that the kit's notes advise, which costs 2.4 times the time.
+RETRIES = (".option method=trap", ".option method=gear reltol=1e-4")
+
 BREAKDOWN = 18.94
 MIDSCALE = 0b10000
 THRESHOLD = 0.25
@@ -215,7 +222,7 @@ def deck(sequence, header, netlist, title):
         f".include {header}",
         f".include {netlist}",
         f".include {ROOT / 'benches' / 'board.spice'}",
-        ".option method=gear",
+        INTEGRATION,
         "",
         "* supplies",
         f"vavdd avdd_supply 0 {sequence.avdd}",
@@ -304,6 +311,10 @@ FAILURES = ("timestep too small", "simulation(s) aborted", "fatal error", "error
             "could not find", "no such vector", "unknown subckt", "singular matrix")
 
 
+class StepTooSmall(BenchError):
+    """ngspice gave up on a time step."""
+
+
 def parse_results(text):
     """Values echoed by a deck as 'result NAME VALUE'; an empty or garbled value stays None."""
     results = {}
@@ -324,7 +335,8 @@ def check_log(text):
     lowered = text.lower()
     for failure in FAILURES:
         if failure in lowered:
-            raise BenchError(f"ngspice reported '{failure}'")
+            kind = StepTooSmall if failure == "timestep too small" else BenchError
+            raise kind(f"ngspice reported '{failure}'")
 
 
 def require(results, name):
@@ -405,14 +417,26 @@ class Simulator:
         stem = f"{self.count:02d}_{name}"
         header = self.header_at(temperature)
         text = deck(sequence, header, self.netlist, f"{name} at {temperature} C")
+        try:
+            return self._simulate(stem, text)
+        except StepTooSmall:
+            for attempt, option in enumerate(RETRIES, start=1):
+                print(f"note: {stem}.sp stopped on a too small time step; run again with '{option}'", flush=True)
+                try:
+                    return self._simulate(f"{stem}_retry{attempt}", text.replace(INTEGRATION, option, 1))
+                except StepTooSmall:
+                    continue
+            raise
+
+    def _simulate(self, stem, text):
         (self.folder / f"{stem}.sp").write_text(text)
         completed = subprocess.run(["ngspice", "-b", f"{stem}.sp"], cwd=self.folder,
                                    capture_output=True, text=True)
         log = completed.stdout + completed.stderr
         (self.folder / f"{stem}.log").write_text(log)
+        check_log(log)
         if completed.returncode != 0:
             raise BenchError(f"ngspice exited with {completed.returncode} on {stem}.sp")
-        check_log(log)
         return parse_results(log)
 
 

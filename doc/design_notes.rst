@@ -69,6 +69,14 @@ Junction diode and a 5 ns step
    with 1e-30 A of saturation current (sign-off runs that were stopped), so only the powerup bench, where
    the junction can be forward biased, draws the diode in.
 
+Time steps that ngspice gave up on
+   Long runs stopped now and then with "timestep too small" about 11 ns into a gate, just after the latch
+   decides: the gates bench at ss_cold and ff_hot, the function bench at tt and a trip search at -20 C,
+   each on a different gate, and once on the AVDD bond wire's inner node (sign-off runs that were stopped).
+   Two gates cut from the failing ff_hot run passed alone with gear, trap and a tighter tolerance. The
+   runner now runs such a deck again with trap integration, then with reltol=1e-4 as the kit's notes
+   advise, and says so in the bench's log; a deck that stops a third time fails the run.
+
 Machine's default kit in make
    The shell on this machine sets PDK to another kit. xschem then wrote every device as "IS MISSING" and
    exited with an error, while the broken netlist stayed behind as up to date. The Makefile overrides PDK,

@@ -345,6 +345,41 @@ def test_search_loads_then_releases_load():
     assert load[0] < clk[0] < clk[1] < load[1] < gated.FIRST_GATE
 
 
+STEP_TOO_SMALL = "echo 'doAnalyses: TRAN:  Timestep too small; time = 1.07e-06'\nexit 1\n"
+
+
+def test_step_too_small_runs_again_with_trap(tmp_path, monkeypatch):
+    # the first run stops, the second succeeds
+    script = (f"if [ ! -f tried ]; then touch tried; {STEP_TOO_SMALL.replace(chr(10), '; ')} fi\n"
+              + trim_output())
+    binary = fake_ngspice(tmp_path, script)
+    monkeypatch.setenv("PATH", f"{binary}{os.pathsep}{os.environ['PATH']}")
+    run = simulator(tmp_path)
+    code, _ = gated.trim(run, 3.3, 1.2)
+    assert code == 0b01101
+    retry = (run.folder / "01_trim_retry1.sp").read_text()
+    assert ".option method=trap" in retry and ".option method=gear" not in retry
+
+
+def test_step_too_small_every_time_fails(tmp_path, monkeypatch):
+    binary = fake_ngspice(tmp_path, STEP_TOO_SMALL)
+    monkeypatch.setenv("PATH", f"{binary}{os.pathsep}{os.environ['PATH']}")
+    run = simulator(tmp_path)
+    with pytest.raises(BenchError):
+        gated.trim(run, 3.3, 1.2)
+    assert (run.folder / "01_trim_retry2.sp").exists()
+    assert "reltol=1e-4" in (run.folder / "01_trim_retry2.sp").read_text()
+
+
+def test_other_failures_are_not_retried(tmp_path, monkeypatch):
+    binary = fake_ngspice(tmp_path, "echo 'Error: Could not find include file board.spice'\nexit 1\n")
+    monkeypatch.setenv("PATH", f"{binary}{os.pathsep}{os.environ['PATH']}")
+    run = simulator(tmp_path)
+    with pytest.raises(BenchError):
+        gated.trim(run, 3.3, 1.2)
+    assert not (run.folder / "01_trim_retry1.sp").exists()
+
+
 def test_command_without_environment_fails(monkeypatch, capsys):
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         monkeypatch.delenv(name, raising=False)
