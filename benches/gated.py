@@ -27,12 +27,14 @@ WAVE_EDGE = 1.0
 READ_AFTER_GATE = 30.0
 HOLD_READ = 505.0
 
-INTEGRATION = ".option method=gear"
+# The 1 nH AVDD bond wire on the macro's few picofarads made ngspice give up on a time step about 11 ns
+# into a gate, just after the latch decides, in about one long run in four. A gmin of 1e-11 S, ten times
+# the default, let the three failing decks that were tried run through.
+INTEGRATION = ".option method=gear gmin=1e-11"
 
-# A long run can stop with "timestep too small" about 11 ns into a gate, at any corner and on a different
-# gate each time, while the same gates run alone pass. Such a run is run again with the other integration
-# method, then with the tighter tolerance that the kit's notes advise, which costs 2.4 times the time.
-RETRIES = (".option method=trap", ".option method=gear reltol=1e-4")
+# A run that still stops is run again with the other integration method, then with the tighter tolerance
+# that the kit's notes advise, which costs 2.4 times the time.
+RETRIES = (".option method=trap gmin=1e-11", ".option method=gear gmin=1e-11 reltol=1e-4")
 
 BREAKDOWN = 18.94
 MIDSCALE = 0b10000

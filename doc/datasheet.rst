@@ -111,6 +111,26 @@ loads the same code on every falling CLK edge.
 At code c the threshold is VREF + (15.5 - c) LSB plus the offset, so code 10000 is half an LSB below VREF
 before trim. The LSB is about 2.5 mV at the input.
 
+The residual offset after trim is budgeted as follows, against the ±25 mV of the specification.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - mV
+   * - Quantisation, one LSB, since the search ends on one side of the balance
+     - 2.5
+   * - Drift of the trim step from 27 C to either end of the range, at full correction
+     - 5.5
+   * - Search error from noise and kickback
+     - 3
+   * - Pair drift
+     - 2
+   * - Bounce at the strobe that differs between the search and use
+     - 5
+   * - Margin
+     - 7
+
 Supplies and sequencing
 -----------------------
 

@@ -71,11 +71,15 @@ Junction diode and a 5 ns step
 
 Time steps that ngspice gave up on
    Long runs stopped now and then with "timestep too small" about 11 ns into a gate, just after the latch
-   decides: the gates bench at ss_cold and ff_hot, the function bench at tt and a trip search at -20 C,
-   each on a different gate, and once on the AVDD bond wire's inner node (sign-off runs that were stopped).
-   Two gates cut from the failing ff_hot run passed alone with gear, trap and a tighter tolerance. The
-   runner now runs such a deck again with trap integration, then with reltol=1e-4 as the kit's notes
-   advise, and says so in the bench's log; a deck that stops a third time fails the run.
+   decides: the gates bench at ss_cold and ff_hot, the function bench at tt and several trip searches at
+   -20 C, each on a different gate and nearly always on the inner node of the AVDD bond wire (sign-off runs
+   that were stopped or finished with retries). Two gates cut from the failing ff_hot run passed alone.
+   Three failing decks ran through with a gmin of 1e-11 S, with a 5 pF decoupling capacitor on AVDD, or
+   without the AVDD bond wire's inductance, while more Newton iterations did not help. The decks now set
+   gmin to 1e-11 S, 10 pA at 1 V and far below any current that a decision rests on, and the runner still
+   runs a deck that stops again with trap integration, then with reltol=1e-4 as the kit's notes advise,
+   saying so in the bench's log. A deck that stops a third time fails the run. An AVDD decoupling
+   capacitor in the macro is left for the layout.
 
 Machine's default kit in make
    The shell on this machine sets PDK to another kit. xschem then wrote every device as "IS MISSING" and

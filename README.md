@@ -50,6 +50,18 @@ finding is in [doc/design_review.rst](doc/design_review.rst).
 
 RESULTS_TABLE
 
+## Sensor model
+
+The benches drive the macro from benches/spad.spice, a bench element that is never part of the macro: a
+p+ anode in a deep n-tub of 20 by 100 um with 18.94 V breakdown. A one-sided abrupt junction breaks down at
+about 60 V (N / 1e16 cm-3)^-0.75, so 18.94 V gives N = 4.8e16 cm-3 on the n-tub side and a built-in potential
+of 0.99 V. At 0.5 V overvoltage (19.44 V reverse) the depletion width is 0.74 um. The 2000 um2 area then
+gives 0.140 fF/um2, or 280 fF, and the 240 um perimeter, taken as a quarter cylinder on a 0.5 um deep
+junction, adds 0.179 fF/um, or 43 fF: 323 fF in all, scaling as (1 + V/0.99)^-0.5 with the reverse bias V
+(338 fF with the cathode 1 V below breakdown, as in the trim). A trigger at a fixed time starts an avalanche
+current (Vk - Va - 18.94 V) / 300 ohm from cathode to anode, which stops once it falls below the 100 uA
+latching current, so the anode ends 30 mV short of the overvoltage after a ramp of about 0.1 ns.
+
 ## Commands
 
 Two commands do all the set-up on a fresh machine of this kind:
