@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Isalt benches that trim at 27 C first; run by the sign-off tool once per corner and sample."""
 import os
+import resource
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
@@ -142,8 +143,31 @@ def bounce(simulator, setting):
         raise BenchError(f"the counter bank moved VSS by {vss_bounce:.1f} mV, less than {MINIMUM_BOUNCE_MV} mV")
 
 
+def logic_views(simulator, setting):
+    """The trim code, a short gate sequence and the trip level, with the logic in both views."""
+    found = {}
+    for logic in ("transistors", "cosim"):
+        view = Simulator(os.path.join(setting["folder"], logic), setting["header"], setting["netlist"],
+                         setting["temperature"], logic)
+        code, _ = trim(view, setting["avdd"], setting["dvdd"])
+        sequence_gates = [Gate(4.0, 1), Gate(None, 0), Gate(9.0, 1), Gate(None, 0)]
+        sequence = Sequence(gates=sequence_gates, avdd=setting["avdd"], dvdd=setting["dvdd"],
+                            cathode=BREAKDOWN + 0.5, load_code=code)
+        bits = bits_of(view.run(sequence, "gates"), len(sequence_gates), setting["dvdd"])
+        [level] = trip_levels(view, [(code, THRESHOLD)], setting["avdd"], setting["dvdd"])
+        print(f"{logic}: code {code:05b}, bits {bits}, trip {level * 1000:.2f} mV", flush=True)
+        found[logic] = (code, bits, level)
+    transistors, cosim = found["transistors"], found["cosim"]
+    report("code_difference", abs(transistors[0] - cosim[0]))
+    report("bit_differences", sum(1 for one, other in zip(transistors[1], cosim[1]) if one != other))
+    report("trip_difference_mv", abs(transistors[2] - cosim[2]) * 1000)
+
+
 BENCHES = {"function": function, "gates": gates, "delay": delay, "trim": trim_bench,
-           "supply": supply, "bounce": bounce}
+           "supply": supply, "bounce": bounce, "logic_views": logic_views}
+
+# The function bench shows the whole circuit at transistor level; the others co-simulate the trim logic.
+TRANSISTOR_BENCHES = ("function",)
 
 
 def main(arguments):
@@ -151,11 +175,21 @@ def main(arguments):
         print(f"usage: command.py {{{','.join(BENCHES)}}}", file=sys.stderr)
         return 2
     try:
+        return run_bench(arguments[0])
+    finally:
+        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        print(f"cpu: {usage.ru_utime + usage.ru_stime:.1f} s of simulation", flush=True)
+
+
+def run_bench(name):
+    try:
         setting = environment()
-        simulator = Simulator(setting["folder"], setting["header"], setting["netlist"], setting["temperature"])
-        BENCHES[arguments[0]](simulator, setting)
+        logic = "transistors" if name in TRANSISTOR_BENCHES else "cosim"
+        simulator = Simulator(setting["folder"], setting["header"], setting["netlist"], setting["temperature"],
+                              logic)
+        BENCHES[name](simulator, setting)
     except BenchError as error:
-        print(f"{arguments[0]}: {error}", file=sys.stderr)
+        print(f"{name}: {error}", file=sys.stderr)
         return 1
     return 0
 

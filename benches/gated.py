@@ -3,6 +3,7 @@ import dataclasses
 import math
 import os
 import re
+import shutil
 import subprocess
 from pathlib import Path
 
@@ -18,6 +19,7 @@ CLK_FALL = 15.0
 INH_RISE = 16.0
 
 # deck timing, in ns
+RSTN_FALL = 1.0
 RSTN_RISE = 5.0
 LOAD_CLOCK = 10.0
 FIRST_GATE = 40.0
@@ -25,16 +27,17 @@ MAXIMUM_STEP = 5.0
 COUNTER_HALF_PERIOD = 5.0
 WAVE_EDGE = 1.0
 READ_AFTER_GATE = 30.0
+DECISION_WINDOW = 1.5
 HOLD_READ = 505.0
 
 # The 1 nH AVDD bond wire on the macro's few picofarads made ngspice give up on a time step about 11 ns
 # into a gate, just after the latch decides, in about one long run in four. A gmin of 1e-11 S, ten times
 # the default, let the three failing decks that were tried run through.
-INTEGRATION = ".option method=gear gmin=1e-11"
+INTEGRATION = ".option method=trap gmin=1e-11"
 
 # A run that still stops is run again with the other integration method, then with the tighter tolerance
 # that the kit's notes advise, which costs 2.4 times the time.
-RETRIES = (".option method=trap gmin=1e-11", ".option method=gear gmin=1e-11 reltol=1e-4")
+RETRIES = (".option method=gear gmin=1e-11", ".option method=gear gmin=1e-11 reltol=1e-4")
 
 BREAKDOWN = 18.94
 MIDSCALE = 0b10000
@@ -143,23 +146,22 @@ def stimulus(sequence):
     inh = Waveform(high)
     clk = Waveform(0.0)
     load = Waveform(0.0)
-    rstn = Waveform(0.0)
     counter = Waveform(0.0)
     wave = Waveform(0.0, edge=WAVE_EDGE)
     trigger = Waveform(0.0, edge=0.05)
 
-    # A search starts from reset and, to show that it ignores a loaded code, after a load pulse. A loaded
-    # code for a measurement needs no reset: LOAD stays high, so every falling CLK edge, the first one
-    # before any gate, loads the same code again.
+    # RSTN starts inactive and is pulsed, because a reset asserted from time 0 gives the co-simulated logic
+    # no edge. A search then shows that it ignores a loaded code. A loaded code for a measurement stays on
+    # LOAD, so every falling CLK edge, the first one before any gate, loads the same code again.
+    rstn = Waveform(high)
+    rstn.set(RSTN_FALL, 0.0)
+    rstn.set(RSTN_RISE, high)
     if sequence.calibrate:
-        rstn.set(RSTN_RISE, high)
         if sequence.load_code is not None:
             load.set(LOAD_CLOCK - 2.0, high)
             load.set(LOAD_CLOCK + 10.0, 0.0)
-    else:
-        rstn = Waveform(high)
-        if sequence.loads:
-            load = Waveform(high)
+    elif sequence.loads:
+        load = Waveform(high)
     if sequence.loads:
         clk.set(LOAD_CLOCK, high)
         clk.set(LOAD_CLOCK + 5.0, 0.0)
@@ -210,8 +212,27 @@ def code_bits(code):
     return [(code >> bit) & 1 for bit in (4, 3, 2, 1, 0)]
 
 
-def deck(sequence, header, netlist, title):
+# views of the trim logic; the function bench keeps every cell as transistors
+LOGIC_VIEWS = {
+    "transistors": ROOT / "build" / "logic" / "trim_sar.spice",
+    "cosim": ROOT / "build" / "logic" / "trim_sar_cosim.spice",
+}
+COSIM_PROGRAM = ROOT / "build" / "logic" / "trim_sar.vvp"
+
+# XSPICE devices make ngspice cut trtol from 7 to 1, which doubles the time points of a macro deck.
+COSIM_OPTIONS = ".option xtrtol=7"
+
+# inner node of the co-simulated logic that reads high once no output is unknown
+KNOWN = "v(xboard.xdut.xsearch.known)"
+
+# CODE and DONE are read this long before the first gate
+READY_CHECK = 5.0
+
+
+def deck(sequence, header, netlist, title, logic="transistors"):
     """The text of one ngspice deck for a gate sequence."""
+    if logic not in LOGIC_VIEWS:
+        raise BenchError(f"no logic view {logic}")
     waves = stimulus(sequence)
     high = sequence.dvdd
     count = len(sequence.gates)
@@ -223,8 +244,13 @@ def deck(sequence, header, netlist, title):
         f"* {title}",
         f".include {header}",
         f".include {netlist}",
+        f".include {LOGIC_VIEWS[logic]}",
         f".include {ROOT / 'benches' / 'board.spice'}",
         INTEGRATION,
+    ]
+    if logic == "cosim":
+        lines.append(COSIM_OPTIONS)
+    lines += [
         "",
         "* supplies",
         f"vavdd avdd_supply 0 {sequence.avdd}",
@@ -273,6 +299,8 @@ def deck(sequence, header, netlist, title):
              "v(xboard.anode)", "v(xboard.vss)", "v(xboard.test)", "v(xboard.clk)"]
     drawn = ["v(xboard.anode)", "v(xboard.vref)", "v(xboard.xdut.outp)", "v(xboard.xdut.outn)", "v(out)",
              "v(xboard.clk)"]
+    if logic == "cosim":
+        saved.append(KNOWN)
     if sequence.waveforms:
         saved += [node for node in drawn if node not in saved]
     lines += [f"save {' '.join(saved)}", "run", "let bounce = v(xboard.vss) - v(xboard.test)"]
@@ -286,11 +314,20 @@ def deck(sequence, header, netlist, title):
                          f"max bounce from={start:.3f}n to={start + STROBE:.3f}n"))
         measures.append((f"bounce_low{index}",
                          f"min bounce from={start:.3f}n to={start + STROBE:.3f}n"))
+        window = f"from={start + STROBE:.3f}n to={start + STROBE + DECISION_WINDOW:.3f}n"
+        measures.append((f"decision_vss_high{index}", f"max v(xboard.vss) {window}"))
+        measures.append((f"decision_vss_low{index}", f"min v(xboard.vss) {window}"))
         if index in sequence.delay_gates:
             measures.append((f"strobe{index}",
                              f"when v(xboard.clk)={high / 2} rise=1 from={start + STROBE - 1:.3f}n"))
             measures.append((f"out_rise{index}",
                              f"when v(out)={high / 2} rise=1 from={start + STROBE - 1:.3f}n"))
+    ready = sequence.gate_start(0) - READY_CHECK
+    for bit in (4, 3, 2, 1, 0):
+        measures.append((f"ready_code{bit}", f"find v(code{bit}) at={ready:.3f}n"))
+    measures.append(("ready_done", f"find v(done) at={ready:.3f}n"))
+    if logic == "cosim":
+        measures.append(("ready_known", f"find {KNOWN} at={ready:.3f}n"))
     if sequence.calibrate and len(sequence.gates) > 1:
         for bit in (4, 3, 2, 1, 0):
             measures.append((f"start_code{bit}", f"find v(code{bit}) at={sequence.gate_start(1) - 5.0:.3f}n"))
@@ -383,17 +420,35 @@ def peak_bounce(results, count):
     return max(peaks)
 
 
+def check_ready(results, sequence, logic):
+    """CODE and DONE at valid levels before the first gate, DONE low and any loaded code in place."""
+    if logic == "cosim" and logic_level(require(results, "ready_known"), sequence.dvdd) != 1:
+        raise BenchError("the co-simulated logic has an unknown output before the first gate")
+    code = read_code(results, sequence.dvdd, prefix="ready_code")
+    if logic_level(require(results, "ready_done"), sequence.dvdd) != 0:
+        raise BenchError("DONE is high before the first gate")
+    if sequence.loads and code != sequence.code_of(0):
+        raise BenchError(f"the code before the first gate is {code:05b}, not the loaded {sequence.code_of(0):05b}")
+
+
 class Simulator:
     """Writes decks into one run folder and runs ngspice on them, one thread each."""
 
-    def __init__(self, folder, header, netlist, temperature):
+    def __init__(self, folder, header, netlist, temperature, logic="transistors"):
+        if logic not in LOGIC_VIEWS:
+            raise BenchError(f"no logic view {logic}")
         self.folder = Path(folder)
         self.header = Path(header)
         self.netlist = Path(netlist)
         self.temperature = temperature
+        self.logic = logic
         self.count = 0
         self.folder.mkdir(parents=True, exist_ok=True)
         self._write_spiceinit()
+        if logic == "cosim":
+            if not COSIM_PROGRAM.is_file():
+                raise BenchError(f"no compiled logic at {COSIM_PROGRAM}")
+            shutil.copy(COSIM_PROGRAM, self.folder / COSIM_PROGRAM.name)
 
     def _write_spiceinit(self):
         osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
@@ -418,17 +473,21 @@ class Simulator:
         self.count += 1
         stem = f"{self.count:02d}_{name}"
         header = self.header_at(temperature)
-        text = deck(sequence, header, self.netlist, f"{name} at {temperature} C")
+        text = deck(sequence, header, self.netlist, f"{name} at {temperature} C", self.logic)
         try:
-            return self._simulate(stem, text)
+            results = self._simulate(stem, text)
         except StepTooSmall:
             for attempt, option in enumerate(RETRIES, start=1):
                 print(f"note: {stem}.sp stopped on a too small time step; run again with '{option}'", flush=True)
                 try:
-                    return self._simulate(f"{stem}_retry{attempt}", text.replace(INTEGRATION, option, 1))
+                    results = self._simulate(f"{stem}_retry{attempt}", text.replace(INTEGRATION, option, 1))
+                    break
                 except StepTooSmall:
                     continue
-            raise
+            else:
+                raise
+        check_ready(results, sequence, self.logic)
+        return results
 
     def _simulate(self, stem, text):
         (self.folder / f"{stem}.sp").write_text(text)
@@ -457,11 +516,18 @@ def trim(simulator, avdd, dvdd, phase_offset=0.0):
         raise BenchError(f"the search started from {start:05b} after a load of {PRELOAD:05b}, not from 10000")
     if logic_level(require(results, "done"), dvdd) != 1:
         raise BenchError("the trim search did not raise DONE")
+    low, high = decision_bounce(results, len(sequence.gates))
+    print(f"trim search: VSS while deciding {low:.1f} to {high:.1f} mV", flush=True)
     return read_code(results, dvdd), results
 
 
 class TripSearch:
-    """Trip level by bisection, after widening until the two ends read opposite bits."""
+    """Trip level by bisection from the expected level.
+
+    The window around the expected level is taken as bracketing the trip, so its ends cost no gate. Where
+    the bisection lands on an end, that end is tested, and if the trip lies beyond it the search steps out
+    at doubling distances until the bit changes, then bisects again. A trip beyond the limit fails.
+    """
 
     def __init__(self, center, half_width=0.008, limit=0.256, resolution=0.001):
         self.center = center
@@ -469,39 +535,83 @@ class TripSearch:
         self.limit = limit
         self.resolution = resolution
         self.low, self.high = center - half_width, center + half_width
-        self.ends = {}
-        self.bracketed = False
+        self.tested = {"low": False, "high": False}
+        self.outward = None
         self.result = None
 
     def next_levels(self):
         if self.result is not None:
             return []
-        if not self.bracketed:
-            return [level for level in (self.low, self.high) if level not in self.ends]
-        return [(self.low + self.high) / 2]
+        if self.outward is not None:
+            return [self.outward]
+        if not self._narrow():
+            return [(self.low + self.high) / 2]
+        if not self.tested["high"]:
+            return [self.high]
+        return [self.low]
+
+    def _narrow(self):
+        return self.high - self.low <= self.resolution * 1.000001
+
+    def _settle(self):
+        if self.outward is None and self._narrow() and all(self.tested.values()):
+            self.result = (self.low + self.high) / 2
+
+    def _step_out(self, level, upward):
+        distance = 2 * abs(level - self.center)
+        if distance > self.limit * 1.000001:
+            raise BenchError(f"no trip point within {self.limit * 1000:.0f} mV of {self.center * 1000:.1f} mV")
+        self.outward = self.center + distance if upward else self.center - distance
 
     def record(self, level, bit):
-        if not self.bracketed:
-            self.ends[level] = bit
-            if self.low not in self.ends or self.high not in self.ends:
-                return
-            bit_low, bit_high = self.ends[self.low], self.ends[self.high]
-            if bit_low == bit_high:
-                self.half_width *= 2
-                if self.half_width > self.limit:
-                    raise BenchError(f"no trip point within {self.limit * 1000:.0f} mV"
-                                     f" of {self.center * 1000:.1f} mV")
-                self.low, self.high = self.center - self.half_width, self.center + self.half_width
-                return
-            if (bit_low, bit_high) != (0, 1):
-                raise BenchError("the output reads 1 below the trip level and 0 above it")
-            self.bracketed = True
-        elif bit:
+        if bit not in (0, 1):
+            raise BenchError(f"bit {bit} is neither 0 nor 1")
+        if self.result is not None:
+            raise BenchError("the search has already ended")
+        self._record(level, bit)
+        self._settle()
+
+    def _record(self, level, bit):
+        if self.outward is not None:
+            if level != self.outward:
+                raise BenchError(f"level {level} was not asked for")
+            upward = self.outward > self.center
+            if upward and not bit:
+                self.low = level
+                self._step_out(level, upward)
+            elif not upward and bit:
+                self.high = level
+                self._step_out(level, upward)
+            else:
+                self.outward = None
+                if bit:
+                    self.high = level
+                else:
+                    self.low = level
+                self.tested = {"low": True, "high": True}
+            return
+        if level == self.high and not self.tested["high"] and self._narrow():
+            self.tested["high"] = True
+            if not bit:
+                self.low = level
+                self.tested["low"] = True
+                self._step_out(level, upward=True)
+            return
+        if level == self.low and not self.tested["low"] and self._narrow():
+            self.tested["low"] = True
+            if bit:
+                self.high = level
+                self.tested["high"] = True
+                self._step_out(level, upward=False)
+            return
+        if not self.low < level < self.high:
+            raise BenchError(f"level {level} lies outside the search interval")
+        if bit:
             self.high = level
+            self.tested["high"] = True
         else:
             self.low = level
-        if self.bracketed and self.high - self.low <= self.resolution * 1.000001:
-            self.result = (self.low + self.high) / 2
+            self.tested["low"] = True
 
 
 def find_trip(decide, center, **settings):
@@ -523,16 +633,27 @@ def trip_levels(simulator, targets, avdd, dvdd, temperature=None, phase_offset=5
     rounds = 0
     while any(search.result is None for search in searches):
         wanted = [(index, level) for index, search in enumerate(searches) for level in search.next_levels()]
+        if not wanted:
+            raise BenchError("an unfinished trip search asked for no gate")
         gates = [Gate(code=targets[index][0], test=level) for index, level in wanted]
         sequence = Sequence(gates=gates, avdd=avdd, dvdd=dvdd, cathode=BREAKDOWN - 1.0,
                             phase_offset=phase_offset + 0.5 * gates_run, hold_read=False)
         rounds += 1
         results = simulator.run(sequence, f"trip_round{rounds}", temperature)
         bits = read_bits(results, len(gates), dvdd)
+        low, high = decision_bounce(results, len(gates))
+        print(f"trip round {rounds}: VSS while deciding {low:.1f} to {high:.1f} mV", flush=True)
         for (index, level), bit in zip(wanted, bits):
             searches[index].record(level, bit)
         gates_run += len(gates)
     return [search.result for search in searches]
+
+
+def decision_bounce(results, count):
+    """Lowest and highest VSS against board ground while the latch decides, over the gates, in mV."""
+    lows = [require(results, f"decision_vss_low{index}") * 1000 for index in range(count)]
+    highs = [require(results, f"decision_vss_high{index}") * 1000 for index in range(count)]
+    return min(lows), max(highs)
 
 
 def worst_shift(reference, levels):

@@ -44,5 +44,6 @@ noise v(da, db) vin dec 20 1k 330meg
 setplot noise2
 let total_uv = inoise_total * 1e6
 echo "input_noise_uv = $&total_uv"
+rusage time
 .endc
 .end

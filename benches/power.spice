@@ -1,4 +1,5 @@
 Isalt power: four periods at the default code, avalanches in the first and third
+.include ../build/logic/trim_sar.spice
 .include board.spice
 .option method=gear
 
@@ -50,5 +51,6 @@ echo "dvdd_uw = $&dvdd_power"
 echo "total_uw = $&total_power"
 echo "out_after_avalanche_v = $&bit_avalanche"
 echo "out_after_dark_v = $&bit_dark"
+rusage time
 .endc
 .end

@@ -1,4 +1,5 @@
 Isalt power-up: AVDD before DVDD, then DVDD before AVDD, the cathode on last and off first
+.include ../build/logic/trim_sar.spice
 .include board.spice
 .option method=gear
 
@@ -81,5 +82,6 @@ let forward = spad_forward * 1e6
 echo "spad_forward_ua = $&forward"
 echo "anode_max_v = $&anode_highest"
 echo "anode_min_v = $&anode_lowest"
+rusage time
 .endc
 .end

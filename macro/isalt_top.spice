@@ -1,5 +1,6 @@
 * Isalt gated SPAD readout macro
-.include ../build/logic/trim_sar.spice
+* Each deck includes one view of trim_sar first: build/logic/trim_sar.spice (kit cells as transistors)
+* or build/logic/trim_sar_cosim.spice (Icarus behind kit cells at its pins).
 
 .subckt isalt_top ANODE TEST VREF CLK RST INH OUT CAL LOAD CODE_IN4 CODE_IN3 CODE_IN2 CODE_IN1 CODE_IN0
 + RSTN CODE4 CODE3 CODE2 CODE1 CODE0 DONE AVDD DVDD VSS

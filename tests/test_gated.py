@@ -101,6 +101,44 @@ def test_far_trip_is_not_reported_at_the_interval_end():
     assert abs(found - 0.258) > 0.03
 
 
+def counted(decide):
+    levels = []
+
+    def run(level):
+        levels.append(level)
+        return decide(level)
+    return run, levels
+
+
+def test_trip_inside_the_window_takes_four_gates():
+    for true_level in (0.2441, 0.2537):
+        decide, levels = counted(threshold_at(true_level))
+        gated.find_trip(decide, 0.25)
+        assert len(levels) == 4
+        assert levels[0] == pytest.approx(0.25)
+
+
+@pytest.mark.parametrize("true_level, end", [(0.2575, 0.258), (0.2425, 0.242)])
+def test_window_end_is_tested_when_the_search_lands_on_it(true_level, end):
+    decide, levels = counted(threshold_at(true_level))
+    found = gated.find_trip(decide, 0.25)
+    assert found == pytest.approx(true_level, abs=0.0005 + 1e-9)
+    assert levels[-1] == pytest.approx(end)
+    assert len(levels) == 5
+
+
+@pytest.mark.parametrize("true_level", [0.2583, 0.2417])
+def test_trip_just_beyond_the_window(true_level):
+    found = gated.find_trip(threshold_at(true_level), 0.25)
+    assert found == pytest.approx(true_level, abs=0.0005 + 1e-9)
+
+
+def test_bit_that_is_no_bit_fails():
+    search = gated.TripSearch(0.25)
+    with pytest.raises(BenchError):
+        search.record(0.25, None)
+
+
 def test_no_crossing_fails():
     with pytest.raises(BenchError):
         gated.find_trip(lambda value: 0, 0.25)
@@ -124,6 +162,8 @@ class FakeSimulator:
         for index, gate in enumerate(sequence.gates):
             above = sequence.test_of(index) > self.trips[sequence.code_of(index)]
             results[f"bit{index}"] = sequence.dvdd if above else 0.0
+            results[f"decision_vss_low{index}"] = -0.002 * index
+            results[f"decision_vss_high{index}"] = 0.003 * index
         return results
 
 
@@ -133,8 +173,15 @@ def test_side_by_side_searches_keep_their_codes():
     assert trimmed == pytest.approx(0.2531, abs=0.0005)
     assert untrimmed == pytest.approx(0.2305, abs=0.0005)
     first = simulator.sequences[0]
-    assert [gate.code for gate in first.gates] == [17, 17, 16, 16]
-    assert len(simulator.sequences) < 10
+    assert [gate.code for gate in first.gates] == [17, 16]
+    assert [gate.test for gate in first.gates] == pytest.approx([0.25, 0.2525])
+    # the two searches share their transients
+    alone = []
+    for trip, center in ((0.2531, 0.25), (0.2305, 0.2525)):
+        decide, levels = counted(threshold_at(trip))
+        gated.find_trip(decide, center)
+        alone.append(len(levels))
+    assert len(simulator.sequences) == max(alone)
 
 
 def test_trip_levels_swapped_targets():
@@ -167,6 +214,17 @@ def test_worst_shift_either_order_and_sign():
     assert gated.worst_shift(0.25, [0.245, 0.262]) == pytest.approx(0.012)
     with pytest.raises(BenchError):
         gated.worst_shift(0.25, [])
+
+
+def test_decision_bounce_in_millivolts_either_order():
+    results = {"decision_vss_low0": -0.004, "decision_vss_high0": 0.012,
+               "decision_vss_low1": -0.03, "decision_vss_high1": 0.002}
+    assert gated.decision_bounce(results, 2) == pytest.approx((-30, 12))
+    swapped = {"decision_vss_low0": -0.03, "decision_vss_high0": 0.002,
+               "decision_vss_low1": -0.004, "decision_vss_high1": 0.012}
+    assert gated.decision_bounce(swapped, 2) == pytest.approx((-30, 12))
+    with pytest.raises(BenchError):
+        gated.decision_bounce({"decision_vss_low0": -0.004, "decision_vss_high0": 0.012}, 2)
 
 
 def test_peak_bounce_either_sign_and_order():
@@ -205,12 +263,15 @@ def test_code_is_loaded_before_the_first_gate():
     clk = crossings(waves["clk"], 0.6)
     assert clk[1] < gated.FIRST_GATE
     assert [level for _, level in waves["load"].points] == [1.2]
-    assert [level for _, level in waves["rstn"].points] == [1.2]
+    assert crossings(waves["rstn"], 0.6) == pytest.approx([gated.RSTN_FALL + 0.1, gated.RSTN_RISE + 0.1])
+    assert gated.RSTN_RISE < clk[0]
 
 
 def test_search_starts_from_reset():
     waves = gated.stimulus(sequence(calibrate=True))
-    assert crossings(waves["rstn"], 0.6) == pytest.approx([gated.RSTN_RISE + 0.1])
+    # inactive at time 0, then pulsed, so that the co-simulated logic sees an edge
+    assert waves["rstn"].points[0] == (0.0, 1.2)
+    assert crossings(waves["rstn"], 0.6) == pytest.approx([gated.RSTN_FALL + 0.1, gated.RSTN_RISE + 0.1])
     assert [level for _, level in waves["load"].points] == [0.0]
     assert crossings(waves["clk"], 0.6)[0] == pytest.approx(gated.FIRST_GATE + gated.STROBE + 0.1)
 
@@ -263,19 +324,19 @@ def test_hold_read_before_next_gate():
 
 def fake_ngspice(folder, script):
     binary = folder / "bin"
-    binary.mkdir()
+    binary.mkdir(exist_ok=True)
     path = binary / "ngspice"
     path.write_text("#!/bin/sh\n" + script)
     path.chmod(path.stat().st_mode | stat.S_IEXEC)
     return binary
 
 
-def simulator(tmp_path):
+def simulator(tmp_path, logic="transistors"):
     header = tmp_path / "header.spice"
     header.write_text("* tt\n.option seed=3\n.temp 27\n.param vdd=3.3\n")
     netlist = tmp_path / "cells.spice"
     netlist.write_text("* cells\n")
-    return gated.Simulator(tmp_path / "run", header, netlist, -20)
+    return gated.Simulator(tmp_path / "run", header, netlist, -20, logic)
 
 
 def test_header_temperature_is_replaced(tmp_path):
@@ -305,10 +366,14 @@ def test_crashed_ngspice_fails(tmp_path, monkeypatch):
         gated.trim(simulator(tmp_path), 3.3, 1.2)
 
 
-def trim_output(done=1.19, start=(1.2, 0.0, 0.0, 0.0, 0.0)):
+def trim_output(done=1.19, start=(1.2, 0.0, 0.0, 0.0, 0.0), ready=(0.0, 1.2, 1.2, 1.2, 1.2), ready_done=0.0,
+                known=1.2):
     lines = [f"result done {done}", "result code4 0.0", "result code3 1.2", "result code2 1.2",
-             "result code1 0.0", "result code0 1.18", "result anode_max 3.4", "result anode_min -0.02"]
+             "result code1 0.0", "result code0 1.18", "result anode_max 3.4", "result anode_min -0.02",
+             f"result ready_done {ready_done}", f"result ready_known {known}"]
     lines += [f"result start_code{bit} {level}" for bit, level in zip((4, 3, 2, 1, 0), start)]
+    lines += [f"result ready_code{bit} {level}" for bit, level in zip((4, 3, 2, 1, 0), ready)]
+    lines += [f"result decision_vss_{side}{index} 0.01" for index in range(6) for side in ("low", "high")]
     return "".join(f"echo '{line}'\n" for line in lines)
 
 
@@ -339,6 +404,42 @@ def test_search_must_start_from_midscale(tmp_path, monkeypatch):
         gated.trim(simulator(tmp_path), 3.3, 1.2)
 
 
+@pytest.mark.parametrize("changes", [dict(ready=(0.0, 1.2, 1.2, 1.2, 0.6)), dict(ready_done=1.2),
+                                     dict(ready=(1.2, 0.0, 0.0, 0.0, 0.0)), dict(ready=(1.2, 1.2, 1.2, 1.2, 0.0))])
+def test_code_and_done_must_be_valid_before_the_first_gate(tmp_path, monkeypatch, changes):
+    binary = fake_ngspice(tmp_path, trim_output(**changes))
+    monkeypatch.setenv("PATH", f"{binary}{os.pathsep}{os.environ['PATH']}")
+    with pytest.raises(BenchError):
+        gated.trim(simulator(tmp_path), 3.3, 1.2)
+
+
+def test_unknown_cosimulated_output_fails(tmp_path, monkeypatch):
+    (tmp_path / "program.vvp").write_text("")
+    monkeypatch.setattr(gated, "COSIM_PROGRAM", tmp_path / "program.vvp")
+    binary = fake_ngspice(tmp_path, trim_output(known=0.0))
+    monkeypatch.setenv("PATH", f"{binary}{os.pathsep}{os.environ['PATH']}")
+    with pytest.raises(BenchError, match="unknown"):
+        gated.trim(simulator(tmp_path, logic="cosim"), 3.3, 1.2)
+    binary = fake_ngspice(tmp_path, trim_output())
+    code, _ = gated.trim(simulator(tmp_path, logic="cosim"), 3.3, 1.2)
+    assert code == 0b01101
+
+
+def test_cosimulated_deck_includes_its_view():
+    text = gated.deck(sequence(load_code=5), Path("h.spice"), Path("n.spice"), "t", logic="cosim")
+    assert "trim_sar_cosim.spice" in text and gated.COSIM_OPTIONS in text and gated.KNOWN in text
+    text = gated.deck(sequence(load_code=5), Path("h.spice"), Path("n.spice"), "t")
+    assert "trim_sar_cosim.spice" not in text and "/trim_sar.spice" in text and gated.KNOWN not in text
+    with pytest.raises(BenchError):
+        gated.deck(sequence(), Path("h.spice"), Path("n.spice"), "t", logic="behavioural")
+
+
+def test_missing_compiled_logic_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(gated, "COSIM_PROGRAM", tmp_path / "absent.vvp")
+    with pytest.raises(BenchError):
+        simulator(tmp_path, logic="cosim")
+
+
 def test_search_loads_then_releases_load():
     waves = gated.stimulus(sequence(calibrate=True, load_code=gated.PRELOAD))
     load, clk = crossings(waves["load"], 0.6), crossings(waves["clk"], 0.6)
@@ -348,7 +449,7 @@ def test_search_loads_then_releases_load():
 STEP_TOO_SMALL = "echo 'doAnalyses: TRAN:  Timestep too small; time = 1.07e-06'\nexit 1\n"
 
 
-def test_step_too_small_runs_again_with_trap(tmp_path, monkeypatch):
+def test_step_too_small_runs_again_with_gear(tmp_path, monkeypatch):
     # the first run stops, the second succeeds
     script = (f"if [ ! -f tried ]; then touch tried; {STEP_TOO_SMALL.replace(chr(10), '; ')} fi\n"
               + trim_output())
@@ -358,7 +459,8 @@ def test_step_too_small_runs_again_with_trap(tmp_path, monkeypatch):
     code, _ = gated.trim(run, 3.3, 1.2)
     assert code == 0b01101
     retry = (run.folder / "01_trim_retry1.sp").read_text()
-    assert ".option method=trap" in retry and ".option method=gear" not in retry
+    assert ".option method=gear" in retry and ".option method=trap" not in retry
+    assert ".option method=trap" in (run.folder / "01_trim.sp").read_text()
 
 
 def test_step_too_small_every_time_fails(tmp_path, monkeypatch):

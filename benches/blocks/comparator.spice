@@ -237,6 +237,7 @@ echo "loser_max_v = $loser_max"
 echo "released_v = $released"
 echo "inn_kick_mv = $inn_kick"
 echo "wrong_decisions = $wrong"
+rusage time
 .endc
 
 .end

@@ -60,5 +60,6 @@ let idle_high_na = abs(idle_high)*1e9
 let idle_low_na = abs(idle_low)*1e9
 echo "idle_high_na = $&idle_high_na"
 echo "idle_low_na = $&idle_low_na"
+rusage time
 .endc
 .end

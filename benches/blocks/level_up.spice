@@ -87,5 +87,6 @@ echo "powerup_out_hb_v = $&powerup_out_hb_v"
 meas tran ramp_idle avg i(vramp) from=$&t_quiet to=$&t_end
 let powerup_idle_na = abs(ramp_idle)*1e9
 echo "powerup_idle_na = $&powerup_idle_na"
+rusage time
 .endc
 .end

@@ -100,5 +100,6 @@ meas tran anode_before find v(anode) at=$&t_rst_fall
 meas tran anode_after find v(anode) at=$&t_after
 let injection_nodummy_mv = (anode_after - anode_before)*1e3
 echo "injection_nodummy_mv = $&injection_nodummy_mv"
+rusage time
 .endc
 .end

@@ -91,6 +91,7 @@ echo "da_rout_mohm = $&da_rout_mohm"
 echo "sink_range_pct = $&sink_range_pct"
 echo "da_ff = $&da_ff"
 echo "db_ff = $&db_ff"
+rusage time
 .endc
 
 .end

@@ -44,7 +44,7 @@ finding is in [doc/design_review.rst](doc/design_review.rst).
 | level_up | cells/level_up.sch | DVDD to AVDD latch shifter that powers up inhibited without DVDD |
 | level_down | cells/level_down.sch | hv pull-downs setting a DVDD SR latch, output buffer |
 | isalt_top | macro/isalt_top.spice | the macro: three level_up, the analog core, level_down, the synthesised trim_sar and estimated wire loads |
-| trim_sar | rtl/trim_sar.sv | the trim search, synthesised by Yosys to sg13g2 standard cells and simulated as transistors |
+| trim_sar | rtl/trim_sar.sv | the trim search, synthesised by Yosys to sg13g2 standard cells, simulated as transistors or co-simulated in Icarus |
 
 ## Results
 
@@ -71,8 +71,8 @@ Two commands do all the set-up on a fresh machine of this kind:
 - `make test` builds everything, runs the tests of our measurement code (pytest) and then `signoff run` whole
   on each configuration in signoff/.
 
-The project needs these tools on the PATH: `signoff` (the sign-off command), ngspice 45, xschem, Yosys and
-Python 3, and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run`
+The project needs these tools on the PATH: `signoff` (the sign-off command), ngspice 45 with its Icarus
+bridge (ivlng), Icarus Verilog, xschem, Yosys and Python 3, and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run`
 means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, signoff/pending,
 which also names what is not built yet. CI (`.ci/run`) installs what it uses and calls `make test`.
 
@@ -80,17 +80,22 @@ One bench at one corner, while working:
 
     signoff sim signoff/isalt.toml trim --corner tt --samples 0 --at temp=85
 
+Longer runs outside CI, each recording its result in doc/records/, a failure too:
+
+- `make logic-views` runs the trim search, four gates and a trip search at each corner with the trim logic as
+  transistors and co-simulated, and compares the code, the bits and the trip level.
+
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | cells/ | xschem leaf cells, netlisted at build time into build/cells/ |
 | macro/ | the hand-written top level |
-| rtl/, logic/ | the trim search, its Yosys script and the netlist writer |
+| rtl/, logic/ | the trim search, its Yosys script, the netlist writer and the writer of its co-simulated view |
 | benches/ | the SPAD model, the board and die surroundings, the decks, and the runner of the benches that trim first (command.py, gated.py) |
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | tests of the runner, with test inputs in tests/cases/ |
-| doc/ | datasheet, design notes, design review |
+| doc/ | datasheet, design notes, design review, and in doc/records/ the results of the longer runs |
 
 ## Run time
 
