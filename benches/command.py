@@ -143,6 +143,11 @@ def bounce(simulator, setting):
         raise BenchError(f"the counter bank moved VSS by {vss_bounce:.1f} mV, less than {MINIMUM_BOUNCE_MV} mV")
 
 
+# the views must agree on the code and the bits, and on the trip level within this, in V
+VIEW_TRIP_TOLERANCE = 0.001
+VIEW_RESOLUTION = 0.00025
+
+
 def logic_views(simulator, setting):
     """The trim code, a short gate sequence and the trip level, with the logic in both views."""
     found = {}
@@ -154,13 +159,26 @@ def logic_views(simulator, setting):
         sequence = Sequence(gates=sequence_gates, avdd=setting["avdd"], dvdd=setting["dvdd"],
                             cathode=BREAKDOWN + 0.5, load_code=code)
         bits = bits_of(view.run(sequence, "gates"), len(sequence_gates), setting["dvdd"])
-        [level] = trip_levels(view, [(code, THRESHOLD)], setting["avdd"], setting["dvdd"])
-        print(f"{logic}: code {code:05b}, bits {bits}, trip {level * 1000:.2f} mV", flush=True)
+        [level] = trip_levels(view, [(code, THRESHOLD)], setting["avdd"], setting["dvdd"],
+                              resolution=VIEW_RESOLUTION)
+        print(f"{logic}: code {code:05b}, bits {bits}, trip {level * 1000:.3f} mV", flush=True)
         found[logic] = (code, bits, level)
-    transistors, cosim = found["transistors"], found["cosim"]
-    report("code_difference", abs(transistors[0] - cosim[0]))
-    report("bit_differences", sum(1 for one, other in zip(transistors[1], cosim[1]) if one != other))
-    report("trip_difference_mv", abs(transistors[2] - cosim[2]) * 1000)
+    differences = view_differences(found["transistors"], found["cosim"])
+    for name, value in differences.items():
+        report(name, value)
+    if differences["code_difference"] or differences["bit_differences"] or \
+            differences["trip_difference_mv"] > VIEW_TRIP_TOLERANCE * 1000 + 1e-6:
+        raise BenchError("the co-simulated logic and the transistors disagree")
+
+
+def view_differences(one, other):
+    """Code, bit and trip differences of two (code, bits, trip level) results."""
+    (code, bits, level), (other_code, other_bits, other_level) = one, other
+    if len(bits) != len(other_bits) or None in bits or None in other_bits:
+        raise BenchError("the views read different numbers of gates or an undecided bit")
+    return {"code_difference": abs(code - other_code),
+            "bit_differences": sum(1 for bit, other_bit in zip(bits, other_bits) if bit != other_bit),
+            "trip_difference_mv": abs(level - other_level) * 1000}
 
 
 BENCHES = {"function": function, "gates": gates, "delay": delay, "trim": trim_bench,

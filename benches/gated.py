@@ -622,13 +622,13 @@ def find_trip(decide, center, **settings):
     return search.result
 
 
-def trip_levels(simulator, targets, avdd, dvdd, temperature=None, phase_offset=5.25):
+def trip_levels(simulator, targets, avdd, dvdd, temperature=None, phase_offset=5.25, resolution=0.001):
     """Trip levels of the anode, one search per (code, expected level), run side by side.
 
     Each round is one transient: a load, then one gate for each level that a search asks for, with
     TEST at that level and the gate's own code. The cathode stays 1 V below breakdown.
     """
-    searches = [TripSearch(center) for _, center in targets]
+    searches = [TripSearch(center, resolution=resolution) for _, center in targets]
     gates_run = 0
     rounds = 0
     while any(search.result is None for search in searches):

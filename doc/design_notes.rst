@@ -91,10 +91,32 @@ Negative-edge flops from Yosys
    after dfflibmap leaves one inverter for the clock.
 
 Simulation time
-   A gate period of the whole macro cost about 35 s of CPU at tt. Each period holds about ten input edges,
-   and each rings on the 1 nH bond wires for several nanoseconds, so a gate takes 700 to 900 time points;
-   the standard cells of the search logic are most of the 800 PSP instances. The logic was rewritten with a
-   three-bit step counter (572 transistors instead of 644), the measurement decks load their code with
-   LOAD held high instead of a reset and a load pulse, quiet stretches run at a 5 ns maximum step, and the
-   two trip searches of the trim bench share their transients. The whole sign-off run is still well above
-   the 150 CPU minutes of the plan; the README records what it took.
+   A gate period of the whole macro cost about 35 s of CPU at tt, and the first cut's sign-off about 600
+   CPU minutes. Each period holds about ten input edges and as many counter edges, and each rings on the
+   1 nH bond wires, so a gate takes about 1,100 time points. The logic was first rewritten with a three-bit
+   step counter (572 transistors instead of 644), the measurement decks load their code with LOAD held high,
+   quiet stretches run at a 5 ns maximum step, and the two trip searches of the trim bench share their
+   transients. That was not enough.
+
+   The 572 transistors of the trim logic were three quarters of the device evaluations. The trim deck of
+   the trim bench (six gates at tt) took 299 s of CPU with the logic as transistors and 91 s with the
+   logic co-simulated in Icarus, at the same 7,200 time points (development runs, gear integration). Every
+   bench but function, power and powerup now co-simulates the synthesised netlist behind one kit inverter
+   on each pin that it reads and each output, as in the netlist itself. Buffers there cost twice the PSP
+   instances for no gain in realism.
+
+   Half of the time points come from the ring of the counter bank's edges on the DVDD and VSS bond wires,
+   which the bounce rows need. A four-gate trip round had 4,911 accepted time points, 2,675 without the
+   inductance of those two wires and 4,006 without the counter clock (development runs). We keep both.
+   Trapezoidal integration follows that ring with fewer iterations than gear (18,051 against 21,475 on the
+   same round, with the same bits), so the decks use it. The trim bench at tt and 85 C then took 139 s of
+   CPU against 170 s with gear, with the same code and figures (development runs), about 8 s a gate period.
+   The trip search also bisects from the expected level and tests an end of its window only when it lands
+   there, four gates a search instead of six.
+
+Unknown outputs of the co-simulated logic
+   ngspice's dac_bridge drives an output that Icarus holds at x from time 0 as a plain 0, not as its
+   undefined level, so a deck without a reset read CODE4 as a clean 0 until the first search step
+   (development run of the logic alone). The co-simulated view adds an output that is high only once no output is x or z. Every
+   co-simulated deck pulses RSTN from inactive, since a reset asserted from time 0 gives Icarus no edge,
+   and fails unless that output is high and CODE and DONE sit at valid levels before the first gate.

@@ -100,13 +100,16 @@ bench and corner; "every corner" means tt, ss_cold and ff_hot in the sign-off ru
    * - 13
      - A bisection confined to the 16 mV around the expected trip reports a 40 mV error as 8 mV.
      - Can hide a failing residual
-     - The trip search first checks that the two ends read opposite bits, doubles the interval up to
-       ±256 mV until they do, and fails the run if no crossing is found or the bits are inverted.
-     - tests/test_gated.py (far trip, no crossing, inverted output); trim and supply benches
+     - The trip search bisects the 16 mV around the expected level in four gates. Where it lands on an
+       end of that window, the end is tested, and a trip beyond it is followed at doubling distances up to
+       ±256 mV until the bit changes. A search that finds no crossing fails the run.
+     - tests/test_gated.py (far trip, trip just beyond an end, no crossing, inverted output); trim and
+       supply benches
    * - 14
      - With no stated size, a bench with a few small inverters meets the load's description and moves VSS
        by a fraction of a millivolt.
      - Can hide false 1s
      - The counter bank is stated: 32 counters of 16 bits at 100 MHz switch 3.2 pF, or 3.9 pC per edge.
-       The bounce bench prints the VSS-to-TEST excursion and fails the run below 50 mV.
+       The bounce bench prints the VSS-to-TEST excursion, a row of our own holds it to at least 50 mV, and
+       the bench fails its run below 20 mV.
      - bounce bench's vss_bounce_mv, every corner

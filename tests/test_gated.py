@@ -487,3 +487,20 @@ def test_command_without_environment_fails(monkeypatch, capsys):
         monkeypatch.delenv(name, raising=False)
     assert command.main(["function"]) == 1
     assert command.main(["nonsense"]) == 2
+
+
+def test_view_differences_either_order():
+    transistors = (17, [1, 0, 1, 0], 0.2535)
+    cosim = (16, [1, 0, 0, 0], 0.2550)
+    for one, other in ((transistors, cosim), (cosim, transistors)):
+        differences = command.view_differences(one, other)
+        assert differences["code_difference"] == 1
+        assert differences["bit_differences"] == 1
+        assert differences["trip_difference_mv"] == pytest.approx(1.5)
+
+
+@pytest.mark.parametrize("bits", [[1, 0, None, 0], [1, 0, 1]])
+def test_view_differences_need_decided_bits(bits):
+    with pytest.raises(BenchError):
+        command.view_differences((17, [1, 0, 1, 0], 0.25), (17, bits, 0.25))
+
