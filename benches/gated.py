@@ -27,9 +27,8 @@ WAVE_EDGE = 1.0
 READ_AFTER_GATE = 30.0
 HOLD_READ = 505.0
 
-# The 1 nH AVDD bond wire on the macro's few picofarads made ngspice give up on a time step about 11 ns
-# into a gate, just after the latch decides, in about one long run in four. A gmin of 1e-11 S, ten times
-# the default, let the three failing decks that were tried run through.
+# A gmin of 1e-11 S, ten times the default, let the first decks that stopped on a too small time step run
+# through before AVDD had its damped decoupling. It stays until whole sign-off runs show no retry.
 INTEGRATION = ".option method=gear gmin=1e-11"
 
 # A run that still stops is run again with the other integration method, then with the tighter tolerance

@@ -71,15 +71,30 @@ Junction diode and a 5 ns step
 
 Time steps that ngspice gave up on
    Long runs stopped now and then with "timestep too small" about 11 ns into a gate, just after the latch
-   decides: the gates bench at ss_cold and ff_hot, the function bench at tt and several trip searches at
-   -20 C, each on a different gate and nearly always on the inner node of the AVDD bond wire (sign-off runs
-   that were stopped or finished with retries). Two gates cut from the failing ff_hot run passed alone.
-   Three failing decks ran through with a gmin of 1e-11 S, with a 5 pF decoupling capacitor on AVDD, or
-   without the AVDD bond wire's inductance, while more Newton iterations did not help. The decks now set
-   gmin to 1e-11 S, 10 pA at 1 V and far below any current that a decision rests on, and the runner still
-   runs a deck that stops again with trap integration, then with reltol=1e-4 as the kit's notes advise,
-   saying so in the bench's log. A deck that stops a third time fails the run. An AVDD decoupling
-   capacitor in the macro is left for the layout.
+   decides, nearly always naming the inner node of the AVDD bond wire. The gates bench at tt stopped this
+   way 11.1 ns into its 27th gate. The accepted steps just before were 32 to 46 ps long and AVDD moved by
+   less than 0.1 mV, yet ngspice then rejected every step down to 5e-20 s (1e-11 of the 5 ns maximum step)
+   and spent several hundred Newton iterations on that one time point. Note that this node is the first
+   unknown of the matrix that no source holds, and ngspice names the first unknown that fails its test, so
+   the message points at the AVDD current rather than at the wire.
+
+   The die's AVDD had only about 70 fF of its own, because the kit's MOS models carry no n-well
+   capacitance, and the 1 nH wire made it a tank with impedance peaks of 98 ohm at 10.8 GHz and 177 ohm at
+   17.7 GHz (development run, AC with the latch set, tt). The CLK level shifter and the latch draw up to
+   1 mA from AVDD within about 100 ps on every strobe, and AVDD less VSS rang by 67 mV peak to peak at
+   about 10 GHz in every gate of the failing run. AVDD now has a 10 pF MIM to VSS in series with a 10 ohm
+   rsil resistor. The resistor damps the tank that the capacitor forms with the wires (an undamped 5 pF
+   capacitor gave a new 56 ohm peak at 1.5 GHz). Seen from the die, the 10.8 GHz peak is gone, the
+   impedance at 10 GHz falls from 95 ohm to 28 ohm, and the upper peak falls to 109 ohm at 16.7 GHz.
+
+   The failing deck, cut 35 ns into the failing gate and rerun by hand with the runner's options, now runs
+   through (1258 s of CPU to its end, against 1212 s to its stop before), and so it does with ngspice's
+   default gmin (1102 s). The ring on AVDD less VSS falls to 21 mV peak to peak, the 26 bits before are the
+   same, and the VSS-to-TEST bounce falls from 143 mV to 100 mV. The function bench at tt gives the same
+   code (17) and bits, with anode_max at 3.3074 V instead of 3.3069 V and anode_min at -24.5 mV instead of
+   -24.8 mV. Since a larger gmin, an undamped 5 pF capacitor and a wire without inductance each let failing
+   decks run through as well, one deck does not prove that no stop is left, so the runner keeps its gmin
+   and its retries until whole sign-off runs show no retry.
 
 Machine's default kit in make
    The shell on this machine sets PDK to another kit. xschem then wrote every device as "IS MISSING" and

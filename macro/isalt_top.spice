@@ -16,6 +16,10 @@ xquench ANODE TEST RST_H RST_HB INH_HB AVDD VSS quench
 xcomparator ANODE VREF TEST DA DB OUTP OUTN CLK_H CLK_HB INH_H VBP AVDD VSS comparator
 xdac DA DB VBP CODE4 CODE3 CODE2 CODE1 CODE0 AVDD VSS trim_dac
 
+* AVDD decoupling, 10 pF in series with 10 ohm
+xdecouple_avdd AVDD decouple_avdd cap_cmim w=81.6e-6 l=81.6e-6 m=1
+xdamp_avdd decouple_avdd VSS VSS rsil w=4e-6 l=4.5e-6 m=1 b=0
+
 * output and trim search
 xshift_out OUTP OUTN OUT DVDD VSS level_down
 xsearch CLK RSTN CAL LOAD CODE_IN4 CODE_IN3 CODE_IN2 CODE_IN1 CODE_IN0 OUT CODE4 CODE3 CODE2 CODE1 CODE0 DONE
