@@ -81,7 +81,7 @@ Time steps that ngspice gave up on
    The die's AVDD had only about 70 fF of its own, because the kit's MOS models carry no n-well
    capacitance, and the 1 nH wire made it a tank with impedance peaks of 98 ohm at 10.8 GHz and 177 ohm at
    17.7 GHz (development run, AC with the latch set, tt). The CLK level shifter and the latch draw up to
-   1 mA from AVDD within about 100 ps on every strobe, and AVDD less VSS rang by 67 mV peak to peak at
+   1 mA from AVDD within about 100 ps on every strobe, and AVDD rang by 32 to 39 mV peak to peak at
    about 10 GHz in every gate of the failing run. AVDD now has a 10 pF MIM to VSS in series with a 10 ohm
    rsil resistor. The resistor damps the tank that the capacitor forms with the wires (an undamped 5 pF
    capacitor gave a new 56 ohm peak at 1.5 GHz). Seen from the die, the 10.8 GHz peak is gone, the
@@ -89,12 +89,13 @@ Time steps that ngspice gave up on
 
    The failing deck, cut 35 ns into the failing gate and rerun by hand with the runner's options, now runs
    through (1258 s of CPU to its end, against 1212 s to its stop before), and so it does with ngspice's
-   default gmin (1102 s). The ring on AVDD less VSS falls to 21 mV peak to peak, the 26 bits before are the
-   same, and the VSS-to-TEST bounce falls from 143 mV to 100 mV. The function bench at tt gives the same
-   code (17) and bits, with anode_max at 3.3074 V instead of 3.3069 V and anode_min at -24.5 mV instead of
-   -24.8 mV. Since a larger gmin, an undamped 5 pF capacitor and a wire without inductance each let failing
-   decks run through as well, one deck does not prove that no stop is left, so the runner keeps its gmin
-   and its retries until whole sign-off runs show no retry.
+   default gmin (1102 s). AVDD now follows VSS more closely, and AVDD less VSS, which the core sees, moves
+   by 17 to 131 mV peak to peak during the decision instead of 44 to 211 mV, depending on the phase of the
+   counter bank. The 26 bits before are the same, and the VSS-to-TEST bounce falls from 143 mV to 100 mV.
+   The function bench at tt gives the same code (17) and bits, with anode_max at 3.3074 V (3.3069 V before)
+   and anode_min at -24.5 mV (-24.8 mV before). Since a larger gmin, an undamped 5 pF capacitor and a wire
+   without inductance each let failing decks run through as well, one deck does not prove that no stop is
+   left, so the runner keeps its gmin and its retries until whole sign-off runs show no retry.
 
 Machine's default kit in make
    The shell on this machine sets PDK to another kit. xschem then wrote every device as "IS MISSING" and
