@@ -225,6 +225,9 @@ COSIM_OPTIONS = ".option xtrtol=7"
 # inner node of the co-simulated logic that reads high once no output is unknown
 KNOWN = "v(xboard.xdut.xsearch.known)"
 
+# the SR latch that holds OUT
+OUTPUT_LATCH = "xboard.xdut.xshift_out"
+
 # CODE and DONE are read this long before the first gate
 READY_CHECK = 5.0
 
@@ -292,6 +295,9 @@ def deck(sequence, header, netlist, title, logic="transistors"):
         f"+ counter_clock_drive trigger out code4 code3 code2 code1 code0 done isalt_board"
         f" cathode_bias={sequence.cathode}",
         "",
+        "* OUT starts low, as after a dark gate. The operating point leaves the SR latch of level_down in",
+        "* either state, and the first decision of a deck moves by up to 2 mV with the state it flips from.",
+        f".ic v({OUTPUT_LATCH}.q)=0 v({OUTPUT_LATCH}.q_b)={high}",
         f".tran {MAXIMUM_STEP:g}n {sequence.stop:.3f}n 0 {MAXIMUM_STEP:g}n",
         ".control",
     ]

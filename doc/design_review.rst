@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before any design work by reviewers who had no part in it. They worked concrete cases
 through it and reported eleven faults, each with its failing case, and the plan was fixed before the first
-cut. A second reading of the plan added three cases on bounce and on the trip measurement (rows 12 to 14).
-The table keeps each finding with the fix as it is built and the run that covers it. Runs are named as
+cut. A second reading of the plan added three cases on bounce and on the trip measurement (rows 12 to 14),
+and the cost of the first cut's sign-off is row 15. The table keeps each finding with the fix as it is built
+and the run that covers it. Runs are named as
 bench and corner; "every corner" means tt, ss_cold and ff_hot in the sign-off run.
 
 .. list-table::
@@ -113,3 +114,55 @@ bench and corner; "every corner" means tt, ss_cold and ff_hot in the sign-off ru
        The bounce bench prints the VSS-to-TEST excursion, a row of our own holds it to at least 50 mV, and
        the bench fails its run below 20 mV.
      - bounce bench's vss_bounce_mv, every corner
+   * - 15
+     - The first cut's sign-off took 7,192 s of the 7,200 s that CI allows, about 608 CPU minutes, so a
+       landing that added a bench, or a machine with 2 cores, could not finish. The 572 transistors of the
+       trim logic were three quarters of every device evaluation, and the 40 runs of the trim row two
+       thirds of the CPU time.
+     - Blocks CI
+     - Every bench but function, power and powerup co-simulates the synthesised trim logic in Icarus behind
+       a kit inverter on each of its pins (a six-gate trim deck took 91 s of CPU instead of 299 s, at the
+       same time points). The decks integrate with the trapezoidal rule, the trip search takes four gates,
+       and the damped AVDD decoupling removes the 10 GHz ring behind the stopped time steps.
+     - the CI run's wall and CPU time and each bench's CPU time in the README; make logic-views
+
+Review of the verification plan
+-------------------------------
+
+The plan to co-simulate the trim logic and its CPU budget were read again, looking for ways in which the new
+verification lets a defect pass or misses its own budget. Findings V1, V2 and V4 belong to this work. V3
+moves the quench fault to the quench block bench and comes with that fault, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - V1
+     - Counted bench by bench at 8 s a co-simulated gate period, the 200 CPU-minute budget did not close,
+       and the cells at the logic's pins add to every gate.
+     - Budget
+     - One co-simulated trip round was timed before the benches were converted. Its four gates took 53 s of
+       CPU with buffers at the pins and gear integration, and 34 s with inverters and the trapezoidal rule
+       (development runs at tt). The trip search takes four gates from 16 mV to 1 mV and tests beyond its
+       window only when it lands on an end.
+     - each bench's CPU time from the CI log, in the README
+   * - V2
+     - A piece of work judged by its wall time on a large machine can use the whole CPU budget unseen.
+     - Budget
+     - After each sign-off run, make prints the CPU time of each bench from the logs of its runs
+       (benches/cpu_time.py), and the README keeps the CI run's figures with its wall and CPU time.
+     - the CI log; the README's run time table
+   * - V4
+     - Co-simulated, a deck that holds RSTN from time 0 never resets the logic, so CODE and DONE stay
+       unknown and the pins' cells can sit half on, adding to the supply current rows.
+     - Blocks a row
+     - Function, power and powerup keep every cell as transistors. A co-simulated deck pulses RSTN from
+       inactive and fails unless the logic's outputs are known, CODE and DONE sit at valid levels, DONE is
+       low and any loaded code is in place before its first gate.
+     - tests/test_gated.py (unknown output, half level, DONE high, wrong code); every co-simulated run
+

@@ -1,14 +1,18 @@
 #!/usr/bin/env python3
 """Write the co-simulated trim_sar: a Verilog wrapper for Icarus and a SPICE subcircuit with kit cells at its pins."""
 import argparse
+import re
 import sys
 
-from verilog_to_spice import DECLARATION, MODULE
+from verilog_to_spice import CONNECTION, DECLARATION, INSTANCE, MODULE, spice_net
 
-# Each pin that the logic reads goes through an inverter, and so does each output, so the pins see a cell's
-# input and the DAC switches a cell's output, as in the all-transistor netlist. The digital ports invert
-# again, which the bridges allow at no cost.
+# Each pin that the logic reads goes through an inverter as large as the cell inputs on it, and each output
+# comes from an inverter, so the pins see the netlist's load and the DAC switches a cell's output. OUT, which
+# the logic reads, switches while the latch is still deciding, so its load shows in the trip level. The
+# digital ports invert again, which the bridges allow at no cost.
 BOUNDARY_CELL = "sg13g2_inv_1"
+FLOP = re.compile(r"^\s*(sg13g2_dfrbpq_\d+)\s", re.M)
+CLOCK = "clk"
 BRIDGE_DELAY = "10p"
 OUTPUT_EDGE = "50p"
 
@@ -69,7 +73,28 @@ def wrapper(name, pins):
     return "\n".join(lines)
 
 
-def subcircuit(name, pins, program, kit_spice):
+def fanout(verilog_text, pins):
+    """Cell inputs on each input pin of the gate netlist, at least one."""
+    counts = {pin[0]: 0 for pin in pins if pin[1] == "input"}
+    body = MODULE.search(verilog_text).group(3)
+    for cell, _, connections in INSTANCE.findall(body):
+        if cell in ("module", "input", "output", "inout", "wire", "assign"):
+            continue
+        for _, net in CONNECTION.findall(connections):
+            net = spice_net(net)
+            if net in counts:
+                counts[net] += 1
+    return {pin: max(count, 1) for pin, count in counts.items()}
+
+
+def flop_count(verilog_text):
+    flops = FLOP.findall(verilog_text)
+    if any(flop != "sg13g2_dfrbpq_1" for flop in flops):
+        raise ValueError(f"flops other than sg13g2_dfrbpq_1 have no clock load here: {sorted(set(flops))}")
+    return len(flops)
+
+
+def subcircuit(name, pins, program, kit_spice, flops, loads):
     inputs = [pin[0] for pin in pins if pin[1] == "input"]
     outputs = [pin[0] for pin in pins if pin[1] == "output"]
     upper = [pin[0].upper() for pin in pins]
@@ -82,7 +107,21 @@ def subcircuit(name, pins, program, kit_spice):
         "* input cells",
     ]
     for pin in inputs:
-        lines.append(f"xin_{pin} {pin}_inverted {pin.upper()} VDD VSS {BOUNDARY_CELL}")
+        lines.append(f"xin_{pin} {pin}_inverted {pin.upper()} VDD VSS {BOUNDARY_CELL} m={loads[pin]}")
+    if flops:
+        if CLOCK not in inputs:
+            raise ValueError(f"the logic has flops but no input {CLOCK}")
+        lines += [
+            "",
+            "* clock input stages of the flops",
+            "* Each sg13g2_dfrbpq_1 turns the clock into clkneg and clkpos through two inverters the size of",
+            "* sg13g2_inv_1, and each of those nodes drives about one more inverter's worth of pass gates. Their",
+            "* current on the strobe edge reaches VSS while the latch decides, so it is kept here.",
+            f"xclock_negative clock_negative {CLOCK}_inverted VDD VSS {BOUNDARY_CELL} m={flops}",
+            f"xclock_positive clock_positive clock_negative VDD VSS {BOUNDARY_CELL} m={flops}",
+            f"xclock_negative_gates clock_negative_gates clock_negative VDD VSS {BOUNDARY_CELL} m={flops}",
+            f"xclock_positive_gates clock_positive_gates clock_positive VDD VSS {BOUNDARY_CELL} m={flops}",
+        ]
     lines += [
         "",
         "* bridges and the logic",
@@ -115,13 +154,15 @@ def main():
     parser.add_argument("--program", default="trim_sar.vvp")
     arguments = parser.parse_args()
     with open(arguments.verilog) as handle:
-        name, pins = ports(handle.read())
+        verilog_text = handle.read()
+    name, pins = ports(verilog_text)
     if not any(pin[1] == "input" for pin in pins) or not any(pin[1] == "output" for pin in pins):
         raise ValueError("the module needs inputs and outputs")
     with open(arguments.wrapper, "w") as handle:
         handle.write(wrapper(name, pins))
     with open(arguments.spice, "w") as handle:
-        handle.write(subcircuit(name, pins, arguments.program, arguments.kit_spice))
+        handle.write(subcircuit(name, pins, arguments.program, arguments.kit_spice, flop_count(verilog_text),
+                                fanout(verilog_text, pins)))
 
 
 if __name__ == "__main__":

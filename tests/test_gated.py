@@ -504,3 +504,10 @@ def test_view_differences_need_decided_bits(bits):
     with pytest.raises(BenchError):
         command.view_differences((17, [1, 0, 1, 0], 0.25), (17, bits, 0.25))
 
+
+def test_out_starts_low_in_every_deck():
+    for logic in ("transistors", "cosim"):
+        text = gated.deck(sequence(load_code=5, dvdd=1.08), Path("h.spice"), Path("n.spice"), "t", logic=logic)
+        assert ".ic v(xboard.xdut.xshift_out.q)=0 v(xboard.xdut.xshift_out.q_b)=1.08" in text
+        assert text.index(".ic ") < text.index(".tran ")
+
