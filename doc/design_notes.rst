@@ -130,6 +130,21 @@ Simulation time
    The trip search also bisects from the expected level and tests an end of its window only when it lands
    there, four gates a search instead of six.
 
+Trip level and the bit before
+   The first comparison of the co-simulated logic with the transistors (make logic-views) gave the same
+   code and bits at every corner, but trip levels 1.75 mV apart at ff_hot (251.6 mV against 253.4 mV).
+   The two views had left the SR latch of level_down in opposite states at the operating point, and the
+   first gate of every trip round flipped it one way or the other. While the latch in the comparator is
+   still deciding, the level_down pull-downs and the flip of OUT kick back onto OUTP and OUTN, so a
+   decision near the trip level depends on the bit before. A one-gate deck at 252 mV read 1 with the
+   transistors and 0 co-simulated, and 1 in both once OUT started low (development runs, ff_hot). Every
+   deck now starts with OUT low, as after a dark gate, so the trip searches measure the same case in both
+   views and from run to run. The pins of the co-simulated logic also carry the inverter load of their
+   fan-out in the netlist, and the clock the two inverter stages of each flop, whose current reaches VSS
+   while the latch decides (VSS moved by -8 to 19 mV there with them and -7 to 17 mV with the
+   transistors, at ff_hot). make logic-views then gave the same code and bits, and trip levels 0.25, 0
+   and 0 mV apart at tt, ss_cold and ff_hot (doc/records/logic_views.txt).
+
 Unknown outputs of the co-simulated logic
    ngspice's dac_bridge drives an output that Icarus holds at x from time 0 as a plain 0, not as its
    undefined level, so a deck without a reset read CODE4 as a clean 0 until the first search step
