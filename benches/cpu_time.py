@@ -29,6 +29,12 @@ def run_seconds(folder):
     raise ReportError(f"{folder} has neither command.log nor run.log")
 
 
+def run_folders(bench):
+    """Folders below a bench's folder that hold a run's log, at any depth."""
+    logs = sorted(bench.rglob("command.log")) + sorted(bench.rglob("run.log"))
+    return sorted({log.parent for log in logs})
+
+
 def bench_seconds(spec_folder):
     """{bench: (runs, seconds)} over every run folder below spec_folder/BENCH/."""
     spec_folder = Path(spec_folder)
@@ -36,7 +42,7 @@ def bench_seconds(spec_folder):
         raise ReportError(f"no folder {spec_folder}")
     totals = {}
     for bench in sorted(path for path in spec_folder.iterdir() if path.is_dir()):
-        runs = [path for path in sorted(bench.iterdir()) if path.is_dir()]
+        runs = run_folders(bench)
         if not runs:
             raise ReportError(f"{bench} holds no run")
         totals[bench.name] = (len(runs), sum(run_seconds(run) for run in runs))

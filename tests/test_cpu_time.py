@@ -33,6 +33,12 @@ def test_table_puts_the_costliest_first_either_order(tmp_path):
     assert rows[-1] == "| all | 6 | 12.0 |"
 
 
+def test_runs_are_found_at_any_depth(tmp_path):
+    write_run(tmp_path, "trim", "tt/sample_3/temp_85", "command.log", "cpu: 12 s of simulation\n")
+    write_run(tmp_path, "trim", "tt/sample_4/temp_85", "command.log", "cpu: 30 s of simulation\n")
+    assert cpu_time.bench_seconds(tmp_path) == {"trim": (2, pytest.approx(42.0))}
+
+
 @pytest.mark.parametrize("name, text", [("command.log", "code = 17\n"),
                                         ("command.log", "cpu: 1 s of simulation\ncpu: 2 s of simulation\n"),
                                         ("command.log", "cpu: many s of simulation\n"),
