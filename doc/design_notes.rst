@@ -96,6 +96,9 @@ Time steps that ngspice gave up on
    and anode_min at -24.5 mV (-24.8 mV before). Since a larger gmin, an undamped 5 pF capacitor and a wire
    without inductance each let failing decks run through as well, one deck does not prove that no stop is
    left, so the runner keeps its gmin and its retries until whole sign-off runs show no retry.
+   The decks have since moved to trapezoidal integration. In the clean-clone sign-off run at 9f6eb5e, one
+   trip round of the trim bench (-20 C, sample 9) still stopped, 2.1 ns after its strobe, and ran through
+   when run again with gear. Its cause is not found yet.
 
 Machine's default kit in make
    The shell on this machine sets PDK to another kit. xschem then wrote every device as "IS MISSING" and

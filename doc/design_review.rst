@@ -96,8 +96,10 @@ bench and corner; "every corner" means tt, ss_cold and ff_hot in the sign-off ru
      - Can hide a 30 mV error
      - The counter clock's phase steps 0.5 ns from gate to gate in every bench, and the trip gates start
        5.25 ns away from the search gates, half a counter period. Bounce gets 5 mV of the 12 mV margin in
-       the threshold budget.
-     - trim bench and bounce bench, every corner
+       the threshold budget. The trim bench prints how far VSS moves while the latch decides. Over the 40
+       runs at 9f6eb5e it moved by -47 to 99 mV in the search gates and -50 to 101 mV in the trip gates,
+       each gate at its own phase, and the residual stayed within -5.5 to 7.5 mV.
+     - trim bench (tt at -20 and 85 C, 20 samples); bounce bench, every corner
    * - 13
      - A bisection confined to the 16 mV around the expected trip reports a 40 mV error as 8 mV.
      - Can hide a failing residual
@@ -124,7 +126,8 @@ bench and corner; "every corner" means tt, ss_cold and ff_hot in the sign-off ru
        a kit inverter on each of its pins (a six-gate trim deck took 91 s of CPU instead of 299 s, at the
        same time points). The decks integrate with the trapezoidal rule, the trip search takes four gates,
        and the damped AVDD decoupling removes the 10 GHz ring behind the stopped time steps.
-     - the CI run's wall and CPU time and each bench's CPU time in the README; make logic-views
+     - clean-clone .ci/run at 9f6eb5e: 26 minutes of wall time and 202 CPU minutes, short of the 150 CPU
+       minutes aimed at (README, Run time); make logic-views
 
 Review of the verification plan
 -------------------------------
@@ -150,7 +153,7 @@ moves the quench fault to the quench block bench and comes with that fault, whic
        CPU with buffers at the pins and gear integration, and 34 s with inverters and the trapezoidal rule
        (development runs at tt). The trip search takes four gates from 16 mV to 1 mV and tests beyond its
        window only when it lands on an end.
-     - each bench's CPU time from the CI log, in the README
+     - each bench's CPU time from the CI log, in the README (trim 102, function 32, gates 24 CPU minutes)
    * - V2
      - A piece of work judged by its wall time on a large machine can use the whole CPU budget unseen.
      - Budget
