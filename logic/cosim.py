@@ -4,7 +4,7 @@ import argparse
 import re
 import sys
 
-from verilog_to_spice import CONNECTION, DECLARATION, INSTANCE, MODULE, spice_net
+from verilog_to_spice import CONNECTION, INSTANCE, KEYWORDS, module_parts, scalar_pins, spice_net
 
 # Each pin that the logic reads goes through an inverter as large as the cell inputs on it, and each output
 # comes from an inverter, so the pins see the netlist's load and the DAC switches a cell's output. OUT, which
@@ -19,28 +19,11 @@ OUTPUT_EDGE = "50p"
 
 def ports(verilog_text):
     """Scalar pins of the gate netlist's module in order, with their directions, buses MSB first."""
-    module = MODULE.search(verilog_text)
-    if not module:
-        raise ValueError("no module in the gate netlist")
-    name, port_list, body = module.groups()
-    kinds = {}
-    for kind, msb, lsb, names in DECLARATION.findall(body):
-        if kind == "wire":
-            continue
-        for net in names.split(","):
-            kinds[net.strip()] = (kind, msb, lsb)
-    pins = []
-    for port in (port.strip() for port in port_list.split(",") if port.strip()):
-        if port not in kinds:
-            raise ValueError(f"port {port} has no direction")
-        kind, msb, lsb = kinds[port]
+    name, port_list, body = module_parts(verilog_text)
+    pins = scalar_pins(port_list, body)
+    for pin, kind, _, _ in pins:
         if kind == "inout":
-            raise ValueError(f"inout port {port} cannot cross the bridge")
-        if msb:
-            step = -1 if int(msb) >= int(lsb) else 1
-            pins += [(f"{port}{bit}", kind, port, bit) for bit in range(int(msb), int(lsb) + step, step)]
-        else:
-            pins.append((port, kind, port, None))
+            raise ValueError(f"inout port {pin} cannot cross the bridge")
     return name, pins
 
 
@@ -76,9 +59,9 @@ def wrapper(name, pins):
 def fanout(verilog_text, pins):
     """Cell inputs on each input pin of the gate netlist, at least one."""
     counts = {pin[0]: 0 for pin in pins if pin[1] == "input"}
-    body = MODULE.search(verilog_text).group(3)
+    body = module_parts(verilog_text)[2]
     for cell, _, connections in INSTANCE.findall(body):
-        if cell in ("module", "input", "output", "inout", "wire", "assign"):
+        if cell in KEYWORDS:
             continue
         for _, net in CONNECTION.findall(connections):
             net = spice_net(net)

@@ -32,13 +32,19 @@ def spice_net(net):
     return net.lstrip("\\")
 
 
-def convert(verilog_text, spice_text, supplies=("VDD", "VSS")):
+# words that INSTANCE also matches but that are no cell
+KEYWORDS = ("module", "input", "output", "inout", "wire", "assign")
+
+
+def module_parts(verilog_text):
     module = MODULE.search(verilog_text)
     if not module:
         raise ValueError("no module in the gate netlist")
-    name, port_list, body = module.groups()
-    ports = [port.strip() for port in port_list.split(",") if port.strip()]
+    return module.groups()
 
+
+def scalar_pins(port_list, body):
+    """(pin, direction, port, bit) for each scalar pin in port order, buses MSB first."""
     widths = {}
     for kind, msb, lsb, names in DECLARATION.findall(body):
         for net in names.split(","):
@@ -47,15 +53,21 @@ def convert(verilog_text, spice_text, supplies=("VDD", "VSS")):
                 widths[net] = (kind, msb, lsb)
 
     pins = []
-    for port in ports:
+    for port in (port.strip() for port in port_list.split(",") if port.strip()):
         kind, msb, lsb = widths.get(port, (None, "", ""))
         if kind not in ("input", "output", "inout"):
             raise ValueError(f"port {port} has no direction")
         if msb:
             step = -1 if int(msb) >= int(lsb) else 1
-            pins += [f"{port}{bit}" for bit in range(int(msb), int(lsb) + step, step)]
+            pins += [(f"{port}{bit}", kind, port, bit) for bit in range(int(msb), int(lsb) + step, step)]
         else:
-            pins.append(port)
+            pins.append((port, kind, port, None))
+    return pins
+
+
+def convert(verilog_text, spice_text, supplies=("VDD", "VSS")):
+    name, port_list, body = module_parts(verilog_text)
+    pins = [pin for pin, _, _, _ in scalar_pins(port_list, body)]
 
     pin_names = {pin: pin.upper() for pin in pins}
 
@@ -81,7 +93,7 @@ def convert(verilog_text, spice_text, supplies=("VDD", "VSS")):
 
     count = 0
     for cell, instance, connections in INSTANCE.findall(body):
-        if cell in ("module", "input", "output", "inout", "wire", "assign"):
+        if cell in KEYWORDS:
             continue
         if cell not in cells:
             raise ValueError(f"cell {cell} is not in the kit's SPICE library")
