@@ -11,17 +11,12 @@ lwire middle DIE 1n
 * Counter bank on the same DVDD and VSS. We take 32 counters of 16 bits clocked at 100 MHz during the gate:
 * 512 clock pins with their wiring (5 fF each) and about two data toggles a counter (10 fF each) switch
 * 3.2 pF, or 3.9 pC at 1.2 V, on every clock edge. Four kit buffers of the largest drive stand for the
-* clock tree and carry that charge.
+* clock tree and carry that charge. They are one instance with m=4 and one load, since four equal branches
+* on one node behave as one, and each instance costs device evaluations at every time point.
 .subckt counter_bank CLOCK DVDD VSS
 xdriver tree CLOCK DVDD VSS sg13g2_buf_4
-xtree1 branch1 tree DVDD VSS sg13g2_buf_16
-xtree2 branch2 tree DVDD VSS sg13g2_buf_16
-xtree3 branch3 tree DVDD VSS sg13g2_buf_16
-xtree4 branch4 tree DVDD VSS sg13g2_buf_16
-cbranch1 branch1 VSS 0.8p
-cbranch2 branch2 VSS 0.8p
-cbranch3 branch3 VSS 0.8p
-cbranch4 branch4 VSS 0.8p
+xtree branch tree DVDD VSS sg13g2_buf_16 m=4
+cbranch branch VSS 3.2p
 .ends counter_bank
 
 * The macro on its die with the SPAD and the counter bank, bonded to the board. Node 0 is board ground.

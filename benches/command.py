@@ -105,8 +105,9 @@ def delay(simulator, setting):
 def trim_bench(simulator, setting):
     code, _ = trim(simulator, setting["avdd"], setting["dvdd"])
     report("code", code)
-    targets = [(code, THRESHOLD), (MIDSCALE, THRESHOLD + (code - MIDSCALE) * LSB)]
-    trimmed, untrimmed = trip_levels(simulator, targets, setting["avdd"], setting["dvdd"])
+    # the midscale search goes first, so that its rounds start from the reset code without a load clock
+    targets = [(MIDSCALE, THRESHOLD + (code - MIDSCALE) * LSB), (code, THRESHOLD)]
+    untrimmed, trimmed = trip_levels(simulator, targets, setting["avdd"], setting["dvdd"])
     report("residual_mv", (trimmed - THRESHOLD) * 1000)
     report("untrimmed_mv", (untrimmed - THRESHOLD) * 1000)
 

@@ -20,10 +20,12 @@ INH_RISE = 16.0
 
 # deck timing, in ns
 RSTN_FALL = 1.0
-RSTN_RISE = 5.0
-LOAD_CLOCK = 10.0
-FIRST_GATE = 40.0
-MAXIMUM_STEP = 5.0
+RSTN_RISE = 2.0
+LOAD_CLOCK = 1.0
+LOAD_CLOCK_FALL = 4.0
+FIRST_GATE = 30.0
+TIME_STEP = 5.0
+MAXIMUM_STEP = 20.0
 COUNTER_HALF_PERIOD = 5.0
 WAVE_EDGE = 1.0
 READ_AFTER_GATE = 30.0
@@ -94,12 +96,13 @@ class Sequence:
         """When the TEST level and the CODE_IN bits for a gate are applied.
 
         TEST moves in the off period before its gate. CODE_IN for gate k must be there when gate k-1's
-        CLK falls, since LOAD stays high, so it moves in the off period before gate k-1.
+        CLK falls, since LOAD stays high, so it moves in the off period before gate k-1, or with the first
+        gate's RST edge for gate 1.
         """
         if index == 0:
             return 0.0, 0.0
         test_time = self.gate_start(index - 1) + 100.0
-        code_time = LOAD_CLOCK + 10.0 if index == 1 else self.gate_start(index - 2) + 100.0
+        code_time = FIRST_GATE if index == 1 else self.gate_start(index - 2) + 100.0
         return test_time, code_time
 
     def read_time(self, index):
@@ -153,18 +156,21 @@ def stimulus(sequence):
     # RSTN starts inactive and is pulsed, because a reset asserted from time 0 gives the co-simulated logic
     # no edge. A search then shows that it ignores a loaded code. A loaded code for a measurement stays on
     # LOAD, so every falling CLK edge, the first one before any gate, loads the same code again.
+    # The load clock rises with the reset pulse and the search's LOAD falls with the first RST edge, because
+    # each separate edge costs about a hundred time points.
     rstn = Waveform(high)
     rstn.set(RSTN_FALL, 0.0)
     rstn.set(RSTN_RISE, high)
     if sequence.calibrate:
         if sequence.load_code is not None:
-            load.set(LOAD_CLOCK - 2.0, high)
-            load.set(LOAD_CLOCK + 10.0, 0.0)
+            load.set(LOAD_CLOCK, high)
+            load.set(FIRST_GATE, 0.0)
     elif sequence.loads:
         load = Waveform(high)
-    if sequence.loads:
+    # The reset leaves 10000, so a measurement whose first gate takes that code needs no load clock.
+    if sequence.loads and (sequence.calibrate or sequence.code_of(0) != MIDSCALE):
         clk.set(LOAD_CLOCK, high)
-        clk.set(LOAD_CLOCK + 5.0, 0.0)
+        clk.set(LOAD_CLOCK_FALL, 0.0)
 
     for index, gate in enumerate(sequence.gates):
         start = sequence.gate_start(index)
@@ -298,7 +304,7 @@ def deck(sequence, header, netlist, title, logic="transistors"):
         "* OUT starts low, as after a dark gate. The operating point leaves the SR latch of level_down in",
         "* either state, and the first decision of a deck moves by up to 2 mV with the state it flips from.",
         f".ic v({OUTPUT_LATCH}.q)=0 v({OUTPUT_LATCH}.q_b)={high}",
-        f".tran {MAXIMUM_STEP:g}n {sequence.stop:.3f}n 0 {MAXIMUM_STEP:g}n",
+        f".tran {TIME_STEP:g}n {sequence.stop:.3f}n 0 {MAXIMUM_STEP:g}n",
         ".control",
     ]
     saved = ["v(out)", "v(code4)", "v(code3)", "v(code2)", "v(code1)", "v(code0)", "v(done)",
@@ -309,7 +315,7 @@ def deck(sequence, header, netlist, title, logic="transistors"):
         saved.append(KNOWN)
     if sequence.waveforms:
         saved += [node for node in drawn if node not in saved]
-    lines += [f"save {' '.join(saved)}", "run", "let bounce = v(xboard.vss) - v(xboard.test)"]
+    lines += [f"save {' '.join(saved)}", "run", "rusage time tranpoints traniter", "let bounce = v(xboard.vss) - v(xboard.test)"]
     if sequence.waveforms:
         lines.append(f"wrdata {sequence.waveforms} {' '.join(drawn)}")
     measures = []

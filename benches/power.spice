@@ -33,7 +33,7 @@ xboard avdd_supply dvdd_supply test_supply cathode_supply vref_supply
 + code_in4_drive code_in3_drive code_in2_drive code_in1_drive code_in0_drive
 + counter_clock_drive trigger out code4 code3 code2 code1 code0 done isalt_board
 
-.tran 1n 2140n 0 1n
+.tran 1n 2140n 0 20n
 .control
 save i(v.xboard.vsense_avdd) i(v.xboard.vsense_dvdd) v(out) v(avdd_supply) v(dvdd_supply)
 run

@@ -133,6 +133,21 @@ Simulation time
    The trip search also bisects from the expected level and tests an end of its window only when it lands
    there, four gates a search instead of six.
 
+   That sign-off still took 202 CPU minutes. Nearly all of a co-simulated deck's time went into loading
+   the 194 PSP instances at every Newton iteration (20.6 of 24.3 s on a two-gate trip round), and 47 of
+   them were DAC and pedestal units that always switch in groups, with 12 more in four equal counter
+   buffers. Each bit of the DAC, the pedestal and the bias reference are now one instance with m, which
+   the kit's mismatch model treats as that many units (the spread of delvto and factuo falls with the
+   square root of m), and the counter bank is one buffer with m=4 on one 3.2 pF load. The same round then
+   took 19.7 s instead of 26.0 s with the same bits and VSS within 0.2 mV. A 20 ns maximum step in the
+   off period took another 11%. The load clock now rises with the reset pulse, the search's LOAD falls
+   with the first RST edge, and a trip round whose first gate takes 10000 needs no load clock at all, since
+   every separate edge costs about a hundred time points. The trim bench at tt and 85 C took 107 s of
+   CPU instead of 159 s (development runs). The power and powerup decks and the level_up block bench had
+   maximum steps of 1 ns, 5 ns and 5 ps. With 20 ns, 20 ns and 20 ps they gave the same figures within
+   0.05% at tt (62.01 against 61.99 uW, 0.3811 against 0.3816 ns) and took 158, 45 and 24 s instead of
+   215, 127 and 42 s (development runs).
+
 Trip level and the bit before
    The first comparison of the co-simulated logic with the transistors (make logic-views) gave the same
    code and bits at every corner, but trip levels 1.75 mV apart at ff_hot (251.6 mV against 253.4 mV).

@@ -264,7 +264,15 @@ def test_code_is_loaded_before_the_first_gate():
     assert clk[1] < gated.FIRST_GATE
     assert [level for _, level in waves["load"].points] == [1.2]
     assert crossings(waves["rstn"], 0.6) == pytest.approx([gated.RSTN_FALL + 0.1, gated.RSTN_RISE + 0.1])
-    assert gated.RSTN_RISE < clk[0]
+    assert gated.RSTN_RISE < clk[1]
+
+
+def test_midscale_first_gate_needs_no_load_clock():
+    waves = gated.stimulus(sequence(gates=[Gate(code=16), Gate(code=17)]))
+    assert crossings(waves["clk"], 0.6)[0] == pytest.approx(gated.FIRST_GATE + gated.STROBE + 0.1)
+    assert [level for _, level in waves["load"].points] == [1.2]
+    waves = gated.stimulus(sequence(gates=[Gate(code=17), Gate(code=16)]))
+    assert crossings(waves["clk"], 0.6)[1] < gated.FIRST_GATE
 
 
 def test_search_starts_from_reset():
@@ -311,7 +319,7 @@ def test_deck_loads_code_bits_in_order():
     assert "vcode_in3 code_in3_drive 0 0" in text
     assert "vcode_in0 code_in0_drive 0 0" in text
     assert "vcode_in1 code_in1_drive 0 1.2" in text
-    assert ".tran 5n " in text and text.split(".tran")[1].split("\n")[0].endswith(" 0 5n")
+    assert ".tran 5n " in text and text.split(".tran")[1].split("\n")[0].endswith(" 0 20n")
 
 
 def test_hold_read_before_next_gate():
@@ -443,7 +451,7 @@ def test_missing_compiled_logic_fails(tmp_path, monkeypatch):
 def test_search_loads_then_releases_load():
     waves = gated.stimulus(sequence(calibrate=True, load_code=gated.PRELOAD))
     load, clk = crossings(waves["load"], 0.6), crossings(waves["clk"], 0.6)
-    assert load[0] < clk[0] < clk[1] < load[1] < gated.FIRST_GATE
+    assert load[0] < clk[1] < load[1] < gated.FIRST_GATE + gated.CLK_FALL
 
 
 STEP_TOO_SMALL = "echo 'doAnalyses: TRAN:  Timestep too small; time = 1.07e-06'\nexit 1\n"

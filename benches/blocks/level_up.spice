@@ -40,7 +40,7 @@ set num_threads=1
 save v(in) v(out_h) v(out_hb) i(vavdd) i(vdvdd) i(vramp) v(neutral_h) v(neutral_hb) v(high_h) v(high_hb) v(low_h) v(low_hb)
 
 * delays, second period
-tran 2p 82n 0 5p
+tran 2p 82n 0 20p
 meas tran in_rise when v(in)=$&dvdd_half rise=2
 meas tran in_fall when v(in)=$&dvdd_half fall=2
 meas tran h_rise when v(out_h)=$&avdd_half rise=2
