@@ -40,7 +40,7 @@ xboard avdd_supply dvdd_supply test_supply cathode_supply vref_supply
 + code_in4_drive code_in3_drive code_in2_drive code_in1_drive code_in0_drive
 + counter_clock_drive trigger out code4 code3 code2 code1 code0 done isalt_board spad_forward=1
 
-.tran 5n 25u 0 20n
+.tran 5n 25u 0 5n
 .control
 save i(vtest) @d.xboard.xspad.dforward[id] i(v.xboard.vsense_avdd) i(v.xboard.vsense_dvdd) v(xboard.anode)
 run

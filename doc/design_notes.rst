@@ -67,7 +67,10 @@ Junction diode and a 5 ns step
    junction capacitance is now a capacitor at the run's cathode bias. A diode with no capacitance, kept for
    the forward path, stopped the gates bench at ff_hot and the trim bench at -20 C in the same way, even
    with 1e-30 A of saturation current (sign-off runs that were stopped), so only the powerup bench, where
-   the junction can be forward biased, draws the diode in.
+   the junction can be forward biased, draws the diode in. That bench keeps its 5 ns maximum step. With
+   20 ns it took 45 s instead of 127 s at tt with the same figures, but stopped at ss_cold 2.21 us into
+   the run, while DVDD rose, naming the forward diode (clean-clone sign-off run at eb5906a), and so it did
+   with 10 ns (development run).
 
 Time steps that ngspice gave up on
    Long runs stopped now and then with "timestep too small" about 11 ns into a gate, just after the latch
@@ -143,10 +146,9 @@ Simulation time
    off period took another 11%. The load clock now rises with the reset pulse, the search's LOAD falls
    with the first RST edge, and a trip round whose first gate takes 10000 needs no load clock at all, since
    every separate edge costs about a hundred time points. The trim bench at tt and 85 C took 107 s of
-   CPU instead of 159 s (development runs). The power and powerup decks and the level_up block bench had
-   maximum steps of 1 ns, 5 ns and 5 ps. With 20 ns, 20 ns and 20 ps they gave the same figures within
-   0.05% at tt (62.01 against 61.99 uW, 0.3811 against 0.3816 ns) and took 158, 45 and 24 s instead of
-   215, 127 and 42 s (development runs).
+   CPU instead of 159 s (development runs). The power deck and the level_up block bench had maximum steps
+   of 1 ns and 5 ps. With 20 ns and 20 ps they gave the same figures within 0.2% at tt (62.01 against
+   61.99 uW, 0.3811 against 0.3816 ns) and took 158 and 24 s instead of 215 and 42 s (development runs).
 
 Trip level and the bit before
    The first comparison of the co-simulated logic with the transistors (make logic-views) gave the same

@@ -34,14 +34,13 @@ RCODE4 code4_drive code4 50
 .control
 set num_threads=1
 save i(VIDD) i(VTAIL) i(VDA) i(VDB)
-save @n.xdut.xmref1.nsg13_hv_pmos[ids] @n.xdut.xmref2.nsg13_hv_pmos[ids]
-save @n.xdut.xmref3.nsg13_hv_pmos[ids] @n.xdut.xmref4.nsg13_hv_pmos[ids]
+* ids of an instance with m is the current of all its units
+save @n.xdut.xmref.nsg13_hv_pmos[ids]
 tran 0.5n 6u 0 1n
 
 let sink_a = -i(VDA)
 let sink_b = -i(VDB)
-let bias_pair = @n.xdut.xmref1.nsg13_hv_pmos[ids] + @n.xdut.xmref2.nsg13_hv_pmos[ids]
-let bias = bias_pair + @n.xdut.xmref3.nsg13_hv_pmos[ids] + @n.xdut.xmref4.nsg13_hv_pmos[ids]
+let bias = @n.xdut.xmref.nsg13_hv_pmos[ids]
 
 * settled currents
 meas tran tail avg i(VTAIL) from=0.8u to=0.95u
