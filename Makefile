@@ -56,7 +56,7 @@ run: all
 	signoff sim signoff/isalt.toml function --corner tt
 	@grep -h '^bits\|^code\|^wrong' build/signoff/isalt.sim.function/spec/function/tt/command.log
 
-# The co-simulated trim logic against the all-transistor one, one run at each corner (about 50 CPU minutes).
+# The co-simulated trim logic against the all-transistor one, one run at each corner (about 45 CPU minutes).
 # The result is kept in doc/records/logic_views.txt, a failure too.
 logic-views: all
 	@mkdir -p doc/records

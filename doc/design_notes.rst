@@ -101,7 +101,8 @@ Time steps that ngspice gave up on
    left, so the runner keeps its gmin and its retries until whole sign-off runs show no retry.
    The decks have since moved to trapezoidal integration. In the clean-clone sign-off run at 9f6eb5e, one
    trip round of the trim bench (-20 C, sample 9) still stopped, 2.1 ns after its strobe, and ran through
-   when run again with gear. Its cause is not found yet.
+   when run again with gear. Its cause is not found yet. In the clean-clone run at 52ac7b6 no deck of the
+   command benches stopped.
 
 Machine's default kit in make
    The shell on this machine sets PDK to another kit. xschem then wrote every device as "IS MISSING" and

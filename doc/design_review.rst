@@ -48,10 +48,10 @@ bench and corner; "every corner" means tt, ss_cold and ff_hot in the sign-off ru
    * - 5
      - Trim rows alone took about 100 CPU minutes and the whole run about 210, over 120 minutes on 2 cores.
      - Blocks CI on a small machine
-     - Maximum step 5 ns in quiet stretches, one-gate trial transients shared by the trimmed and untrimmed
-       searches, a smaller search logic. A gate period still costs about 35 s of CPU, so the budget of 150
-       CPU minutes is not met.
-     - the CI run time in the README (open)
+     - Maximum step 5 ns in quiet stretches (now 20 ns), one-gate trial transients shared by the trimmed
+       and untrimmed searches, a smaller search logic. That still left about 35 s of CPU a gate period, and
+       the rest of the cut is row 15.
+     - the CI run time in the README (139 CPU minutes at 52ac7b6)
    * - 6
      - Reset-switch injection shifts the untrimmed trip 10 to 14 mV to one side, and the trim range at the
        lowest LSB is 36 mV against 38 mV needed.
@@ -125,9 +125,11 @@ bench and corner; "every corner" means tt, ss_cold and ff_hot in the sign-off ru
      - Every bench but function, power and powerup co-simulates the synthesised trim logic in Icarus behind
        a kit inverter on each of its pins (a six-gate trim deck took 91 s of CPU instead of 299 s, at the
        same time points). The decks integrate with the trapezoidal rule, the trip search takes four gates,
-       and the damped AVDD decoupling removes the 10 GHz ring behind the stopped time steps.
-     - clean-clone .ci/run at 9f6eb5e: 26 minutes of wall time and 202 CPU minutes, short of the 150 CPU
-       minutes aimed at (README, Run time); make logic-views
+       and the damped AVDD decoupling removes the 10 GHz ring behind the stopped time steps. The DAC's bits,
+       its pedestal and the counter bank's buffers are one instance each with m, since device evaluations
+       were nearly all of a deck's time, and the pre-roll's edges are merged.
+     - clean-clone .ci/run at 52ac7b6: 18 minutes of wall time and 139 CPU minutes, within the 30 minutes
+       and 150 CPU minutes (README, Run time); make logic-views at 52ac7b6
 
 Review of the verification plan
 -------------------------------
@@ -153,7 +155,8 @@ moves the quench fault to the quench block bench and comes with that fault, whic
        CPU with buffers at the pins and gear integration, and 34 s with inverters and the trapezoidal rule
        (development runs at tt). The trip search takes four gates from 16 mV to 1 mV and tests beyond its
        window only when it lands on an end.
-     - each bench's CPU time from the CI log, in the README (trim 102, function 32, gates 24 CPU minutes)
+     - each bench's CPU time from the CI log, in the README (trim 66, function 25, gates 15 CPU minutes at
+       52ac7b6)
    * - V2
      - A piece of work judged by its wall time on a large machine can use the whole CPU budget unseen.
      - Budget

@@ -48,7 +48,7 @@ finding is in [doc/design_review.rst](doc/design_review.rst).
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` at commit 9f6eb5e on this machine (8 cores),
+Every figure below comes from one clean-clone run of `.ci/run` at commit 52ac7b6 on this machine (8 cores),
 with every block simulated from its schematic with estimated wire loads; nothing is drawn or extracted yet,
 and no figure comes from the model, which is not built. The table is spec/table.md of that run's
 `signoff run signoff/isalt.toml`, as signoff wrote it. "Worst" is the figure nearest its limit, "Where" the
@@ -58,17 +58,17 @@ corner, temperature and sample that gave it. Rows that are not measured are on s
 |---|---|---|---|---|---|---|---|
 | Wrong bits in the short function sequence, typical corner | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Wrong bits in the short function sequence, every corner | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Highest anode voltage (hv rating 3.3 V + 10%) | at most 3.63 | 3.6096 | V | ff_hot | 3.0056 | 3.6096 | met on the schematic |
-| Lowest anode voltage | at least -0.3 | -0.026522 | V | ff_hot | -0.026522 | -0.024484 | met on the schematic |
+| Highest anode voltage (hv rating 3.3 V + 10%) | at most 3.63 | 3.6094 | V | ff_hot | 3.0062 | 3.6094 | met on the schematic |
+| Lowest anode voltage | at least -0.3 | -0.026257 | V | ff_hot | -0.026257 | -0.024669 | met on the schematic |
 | Avalanche gates at 0.5 V overvoltage read as 1 (of 20), after trim | at least 20 | 20 |  | tt | 20 | 20 | met on the schematic |
 | Dark gates read as 0 (of 20), after trim | at least 20 | 20 |  | tt | 20 | 20 | met on the schematic |
-| CLK strobe edge to OUT, avalanche 1 ns before the strobe | at most 3 | 1.446 | ns | ss_cold | 1.099 | 1.446 | met on the schematic |
-| CLK strobe edge to OUT (stretch) | at most 1.5 | 1.446 | ns | ss_cold | 1.099 | 1.446 | met on the schematic (stretch) |
-| Trip point minus 0.25 V after the 27 C trim, -20 and 85 C, 20 mismatch samples | at least -25, at most 25 | 7.5 | mV | tt temp=-20 sample 14 | -5.5 | 7.5 | met on the schematic |
-| Trip point minus 0.25 V at mid-scale code, before trim (reported) | no limit | 11 | mV | tt temp=-20 sample 1 | -5 | 14 | measured on the schematic (stretch) |
+| CLK strobe edge to OUT, avalanche 1 ns before the strobe | at most 3 | 1.446 | ns | ss_cold | 1.098 | 1.446 | met on the schematic |
+| CLK strobe edge to OUT (stretch) | at most 1.5 | 1.446 | ns | ss_cold | 1.098 | 1.446 | met on the schematic (stretch) |
+| Trip point minus 0.25 V after the 27 C trim, -20 and 85 C, 20 mismatch samples | at least -25, at most 25 | 7.5 | mV | tt temp=-20 sample 4 | -4.5 | 7.5 | met on the schematic |
+| Trip point minus 0.25 V at mid-scale code, before trim (reported) | no limit | 11 | mV | tt temp=-20 sample 1 | -6 | 14 | measured on the schematic (stretch) |
 | Trip point movement for a 300 mV AVDD step | at most 15 | 0.5 | mV | tt | 0.5 | 0.5 | met on the schematic |
 | False 1s in 20 dark gates with a 100 mV, 100 MHz square wave on DVDD | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| AVDD plus DVDD power, 10 ns gate every 510 ns | at most 200 | 61.993 | uW | tt | 61.993 | 61.993 | met on the schematic |
+| AVDD plus DVDD power, 10 ns gate every 510 ns | at most 200 | 62.013 | uW | tt | 62.013 | 62.013 | met on the schematic |
 | Model trip point minus transistor trip point | at least -10, at most 10 |  | mV |  |  |  | not measured |
 | Input-referred noise, estimated from .noise | at most 1000 | 534.67 | uV | ff_hot | 488.44 | 534.67 | met on the schematic (stretch) |
 | Self-checking bench failures of the trim search | at most 0 |  |  |  |  |  | not measured |
@@ -76,14 +76,14 @@ corner, temperature and sample that gave it. Rows that are not measured are on s
 | Routing and DRC violations of the stock flow | at most 0 |  |  |  |  |  | not measured |
 | Worst setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Largest VSS-to-TEST excursion from the counter bank up to the strobe, over the 20 gates | at least 50 | 66.049 | mV | ss_cold | 66.049 | 160.09 | met on the schematic |
+| Largest VSS-to-TEST excursion from the counter bank up to the strobe, over the 20 gates | at least 50 | 66.048 | mV | ss_cold | 66.048 | 159.98 | met on the schematic |
 | Current into TEST while AVDD is up and DVDD absent, either order | at most 1 | 0.00011603 | uA | ff_hot | 2.3062e-06 | 0.00011603 | met on the schematic |
 | AVDD current while DVDD is absent, either order | at most 20 | 12.573 | uA | ff_hot | 7.7452 | 12.573 | met on the schematic |
 | Lowest anode voltage while AVDD is up and DVDD absent (inhibited) | at least 2 | 3 | V | ss_cold | 3 | 3.5999 | met on the schematic |
-| Macro DVDD current while AVDD is absent, either order | at most 5 | 0.37747 | uA | ff_hot | 0.00077384 | 0.37747 | met on the schematic |
+| Macro DVDD current while AVDD is absent, either order | at most 5 | 0.37747 | uA | ff_hot | 0.00076995 | 0.37747 | met on the schematic |
 | Forward current of the SPAD junction through both supply sequences | at most 1 | 0.025433 | uA | ff_hot | 4.499e-07 | 0.025433 | met on the schematic |
 | Highest anode voltage through both supply sequences and the cathode ramps | at most 3.63 | 3.608 | V | ff_hot | 3.0124 | 3.608 | met on the schematic |
-| Lowest anode voltage through both supply sequences and the cathode ramps | at least -0.3 | -3.7049e-17 | V | ss_cold | -3.7049e-17 | 4.1158e-15 | met on the schematic |
+| Lowest anode voltage through both supply sequences and the cathode ramps | at least -0.3 | -3.7053e-17 | V | ss_cold | -3.7053e-17 | 4.0532e-15 | met on the schematic |
 | Reset settles ANODE from AVDD to 1 mV of TEST | at most 2 | 1.5117 | ns | ff_hot | 1.4639 | 1.5117 | met on the schematic |
 | Passive quench small-signal resistance | at least 300, at most 3000 | 623.91 | kohm | ss_cold | 623.91 | 699.99 | met on the schematic |
 | Inhibit lifts ANODE above 2 V | at most 5 | 2.8117 | ns | ss_cold | 1.5605 | 2.8117 | met on the schematic |
@@ -102,9 +102,9 @@ corner, temperature and sample that gave it. Rows that are not measured are on s
 | Full-scale sink over half the tail current | at most 40 | 39.037 | % | ff_hot | 38.978 | 39.037 | met on the schematic |
 | Bias current change for a 300 mV AVDD step | at most 15 | 14.013 | % | ss_cold | 10.29 | 14.013 | met on the schematic |
 | Tail current mirrored from the bias | at least 70 | 77.453 | uA | ss_cold | 77.453 | 125.66 | met on the schematic |
-| Slowest edge of OUT_H and OUT_HB from IN | at most 0.6 | 0.52751 | ns | ss_cold | 0.30943 | 0.52751 | met on the schematic |
-| Idle AVDD current with the input high | at most 100 | 0.82183 | nA | ff_hot | 2.1985e-05 | 0.82183 | met on the schematic |
-| Idle AVDD current with the input low | at most 100 | 0.76776 | nA | ff_hot | 3.5112e-05 | 0.76776 | met on the schematic |
+| Slowest edge of OUT_H and OUT_HB from IN | at most 0.6 | 0.52551 | ns | ss_cold | 0.30964 | 0.52551 | met on the schematic |
+| Idle AVDD current with the input high | at most 100 | 0.82185 | nA | ff_hot | 2.0073e-05 | 0.82185 | met on the schematic |
+| Idle AVDD current with the input low | at most 100 | 0.76778 | nA | ff_hot | 1.553e-05 | 0.76778 | met on the schematic |
 | OUT_H after AVDD rises with DVDD absent | at most 0.1 | 2.7239e-08 | V | ff_hot | 1.4804e-12 | 2.7239e-08 | met on the schematic |
 | OUT_HB after AVDD rises with DVDD absent | at least 2.9 | 3 | V | ss_cold | 3 | 3.6 | met on the schematic |
 | Slowest edge of OUT from OUTP or OUTN | at most 0.6 | 0.2258 | ns | ss_cold | 0.124 | 0.2258 | met on the schematic |
@@ -160,29 +160,32 @@ Longer runs outside CI, each recording its result in doc/records/, a failure too
 
 ## Run time
 
-The clean-clone run of `.ci/run` at commit 9f6eb5e took 1,543 s of wall time for `make test` (about
-26 minutes for the whole script) and 202 CPU minutes (200.9 user and 1.6 system, from the `times` line of its
-log). That meets the 30 minutes on 8 cores and misses the 150 CPU minutes that the sign-off was to be cut to;
-on a machine with 2 cores it would take about 100 minutes. The CPU time of each bench below is what
+The clean-clone run of `.ci/run` at commit 52ac7b6 took 1,080 s of wall time for `make test` (about
+18 minutes for the whole script) and 139 CPU minutes (138.1 user and 1.4 system, from the `times` line of
+its log). That meets the 30 minutes on 8 cores and the 150 CPU minutes that the sign-off was to be cut to;
+on a machine with 2 cores it would take about 70 minutes. The CPU time of each bench below is what
 `make signoff` printed after that run (benches/cpu_time.py: a command bench's ngspice children, a plain
-deck's analysis time).
+deck's analysis time). An earlier clean-clone run at eb5906a failed on two slips that 52ac7b6 mends (the
+trim_dac bench still read four bias devices, and the powerup deck stopped at ss_cold with a 20 ns step).
+Its other benches ran the same decks and took 103 CPU minutes in all and 50.7 for the trim row, so the
+machine's speed moves these figures by about a quarter from run to run.
 
 | Bench | Runs | CPU minutes | Logic |
 |---|---|---|---|
-| trim | 40 | 102.2 | co-simulated |
-| function | 3 | 31.7 | transistors |
-| gates | 3 | 23.5 | co-simulated |
-| bounce | 3 | 13.8 | co-simulated |
-| supply | 3 | 11.6 | co-simulated |
+| trim | 40 | 65.8 | co-simulated |
+| function | 3 | 25.1 | transistors |
+| gates | 3 | 14.9 | co-simulated |
+| bounce | 3 | 9.9 | co-simulated |
+| supply | 3 | 7.8 | co-simulated |
 | powerup | 3 | 6.4 | transistors |
-| delay | 3 | 4.8 | co-simulated |
-| power | 1 | 3.6 | transistors |
-| level_up, trim_dac, quench, comparator, level_down, noise | 18 | 2.6 | none |
-| all | 77 | 200.2 | |
+| power | 1 | 3.3 | transistors |
+| delay | 3 | 2.6 | co-simulated |
+| level_up, trim_dac, quench, comparator, level_down, noise | 18 | 2.0 | none |
+| all | 77 | 137.6 | |
 
-One trip round of the trim bench at -20 C (sample 9) stopped on a too small time step with trapezoidal
-integration and ran through when run again with gear; no other deck was run twice. The first cut's sign-off
+No deck stopped on a too small time step in that run, so none was run again. The first cut's sign-off
 took 7,192 s and about 608 CPU minutes. The trim logic as transistors was three quarters of every device
-evaluation, so every bench but function, power and powerup co-simulates it in Icarus. `make logic-views`
-shows that both views give the same code and bits and trip levels within 0.25 mV at each corner
-(doc/records/logic_views.txt, 50 CPU minutes).
+evaluation, so every bench but function, power and powerup co-simulates it in Icarus, and the DAC's and
+the counter bank's units are simulated as one instance each with m. `make logic-views` shows that both
+views give the same code and bits and trip levels within 0.25 mV at each corner
+(doc/records/logic_views.txt, run at 52ac7b6, 42 CPU minutes).
