@@ -21,7 +21,7 @@ INH_RISE = 16.0
 # deck timing, in ns
 RSTN_FALL = 1.0
 RSTN_RISE = 2.0
-LOAD_CLOCK = 1.0
+LOAD_CLOCK = RSTN_FALL
 LOAD_CLOCK_FALL = 4.0
 FIRST_GATE = 30.0
 TIME_STEP = 5.0
@@ -315,7 +315,8 @@ def deck(sequence, header, netlist, title, logic="transistors"):
         saved.append(KNOWN)
     if sequence.waveforms:
         saved += [node for node in drawn if node not in saved]
-    lines += [f"save {' '.join(saved)}", "run", "rusage time tranpoints traniter", "let bounce = v(xboard.vss) - v(xboard.test)"]
+    lines += [f"save {' '.join(saved)}", "run", "rusage time tranpoints traniter",
+              "let bounce = v(xboard.vss) - v(xboard.test)"]
     if sequence.waveforms:
         lines.append(f"wrdata {sequence.waveforms} {' '.join(drawn)}")
     measures = []
