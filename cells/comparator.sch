@@ -17,12 +17,12 @@ C {ipin.sym} -400 360 0 0 {name=p10 lab=INH_H}
 C {ipin.sym} -400 400 0 0 {name=p11 lab=VBP}
 C {iopin.sym} -400 440 0 0 {name=p12 lab=AVDD}
 C {iopin.sym} -400 480 0 0 {name=p13 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=Mtail l=2u w=2u ng=1 m=80 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=Mtail l=2u w=2u ng=1 m=100 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=X}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=AVDD}
-T {80 VBP units, 100 uA} 60 -50 0 0 0.2 0.2 {}
+T {100 VBP units, 125 uA, at least 70 uA at ss_cold at the strobe} 60 -50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 200 0 0 {name=Mwindow l=0.4u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l5 sig_type=std_logic lab=X}
 C {lab_pin.sym} -20 200 0 0 {name=l6 sig_type=std_logic lab=INH_H}

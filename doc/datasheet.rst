@@ -109,7 +109,10 @@ overvoltage while the SPAD is inhibited, and loads the stored code with LOAD. LO
 loads the same code on every falling CLK edge.
 
 At code c the threshold is VREF + (15.5 - c) LSB plus the offset, so code 10000 is half an LSB below VREF
-before trim. The LSB is about 2.5 mV at the input.
+before trim. The LSB at the strobe is 3.4 to 4.6 mV at the input over the three corners (comparator block
+bench on the extracted blocks). That is more than the 2.5 mV that the settled unit current gives, because
+the DAC's gate line is still settling from the window's opening when the strobe comes. The trim works on
+the LSB at the strobe, so only the quantisation term below grows.
 
 The residual offset after trim is budgeted as follows, against the ±25 mV of the specification.
 
@@ -119,7 +122,7 @@ The residual offset after trim is budgeted as follows, against the ±25 mV of th
    * - Term
      - mV
    * - Quantisation, one LSB, since the search ends on one side of the balance
-     - 2.5
+     - 4.6
    * - Drift of the trim step from 27 C to either end of the range, at full correction
      - 5.5
    * - Search error from noise and kickback
@@ -129,7 +132,7 @@ The residual offset after trim is budgeted as follows, against the ±25 mV of th
    * - Bounce at the strobe that differs between the search and use
      - 5
    * - Margin
-     - 7
+     - 4.9
 
 Supplies and sequencing
 -----------------------

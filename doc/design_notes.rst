@@ -172,3 +172,58 @@ Unknown outputs of the co-simulated logic
    (development run of the logic alone). The co-simulated view adds an output that is high only once no output is x or z. Every
    co-simulated deck pulses RSTN from inactive, since a reset asserted from time 0 gives Icarus no edge,
    and fails unless that output is high and CODE and DONE sit at valid levels before the first gate.
+
+Comparator bench with ideal sinks
+   The comparator's block bench loaded the pair with two B-source sinks at exactly code 16 and 15.5 units
+   of an ideal 5 uA bias. Loaded with the trim_dac cell and its own bias, as in the macro, it showed three
+   things that the stand-in hid. The DAC's VBN node is lifted by the pair drains, which swing from VSS to
+   1.26 V through the gate-drain capacitance of 62 units when the window opens, and relaxes over tens of
+   ns: at the strobe the sink on DA carried 19.8 uA at code 10000 instead of the 10.1 uA it settles to
+   (tt, development run), so the LSB at the strobe is 4.4 mV and not 2.5 mV. The tail at the strobe was
+   68.7 uA at ss_cold, under its 70 uA. And the "off" current, read 35 ns after INH rose, was the
+   settling of CS and X (115 nA at 50 ns, 0.65 nA from 400 ns at ff_hot). The bench now reads the LSB
+   as the step in trip point from code 10000 to 10001, the off current once settled, and the drain
+   capacitances less the DAC's share, which a 0 V source between the two blocks carries.
+
+Two ngspice control traps
+   `set low = $trip - 0.01` stores the text and not the difference, so a bisection started from it never
+   moved and gave an LSB of 2.4 uV. And a parameter set by `alterparam` keeps its value through later
+   `reset` commands, so the runs after the code-10001 search still had bit 0 on until the bench set it
+   back. Sums go through `let`, and every altered parameter is set back where its use ends.
+
+Layout and extraction
+---------------------
+
+Extracted fingers cost five times the time
+   Magic extracts every finger as a device of its own, and the DAC's edge dummies too: 145 MOS instances
+   in trim_dac where the schematic has 17. The comparator bench at ss_cold took 108 s of CPU with that
+   netlist and 23 s with the same netlist after layout/merge_parallel.py joined the parallel fingers into
+   m-instances and dropped the dummies whose terminals are all on VSS, with the same figures to 0.1 ps
+   (development runs). The kit spreads an m-instance's mismatch as for its separate units. make
+   extracted builds the merged netlists, and the configurations simulate those.
+
+Dummy switch with the anode's whole diffusion
+   Magic gave the reset dummy, whose source and drain are both ANODE, the diffusion of the whole ANODE
+   net on its source (as=3.18p and ps=27.09 um) on top of each device's own share.
+   The quench's ANODE load read 41.3 to 42.0 fF extracted against its 40 fF, of which 2.7 fF did not
+   exist. The merge gives a device with source and drain on one net its drain's area on the source too,
+   and the load reads 38.4 to 39.4 fF.
+
+Tail of 100 units after the DAC was drawn
+   The drawn DAC put 35 fF more wiring on each pair drain (60 fF in the DAC against 25 fF on its
+   schematic), because the DA and DB lines run across the whole unit array. With the 80-unit tail the
+   1 mV decision took 3.14 ns at ss_cold, over its 3 ns, and the tail gave 68.8 uA at the strobe. The tail
+   has 100 units now (125 uA at tt), which gives 94 uA and 2.17 ns at ss_cold on the extracted blocks.
+   Its fingers stay 2 um wide like the bias branch's units, because 8 um fingers ran 8% low at ss_cold
+   through the width dependence of the threshold.
+
+Kit generator traps
+   The rppd snake of Magic's generator stops its last leg 0.13 um short of the body when the number of
+   legs is even, so LVS saw no resistor; the script flattens the resistor in place and paints the
+   missing poly. Magic writes no EXTBlock for rppd unless the top cell has the MASKHINTS_EXTBLOCK
+   property, which it accepts only in internal units. A bent rppd drawn with l = 93.5 extracts as
+   92.91 um, so it is drawn with 94.09. The MIM generator clamps w and l at 30 um without an error, so
+   Cref passes wmax and lmax of 39. gencell reuses any .mag file of the same generated name in the
+   working folder, so nothing writes .mag files there. Single gate contacts leave pSD short of an hv
+   pMOS gate and Metal1 or Metal2 pads under their minimum areas, and the generator's substrate ring
+   leaves its thick oxide 0.84 um wide against 0.86 um; the scripts pad each of these.

@@ -131,12 +131,51 @@ bench and corner; "every corner" means tt, ss_cold and ff_hot in the sign-off ru
      - clean-clone .ci/run at 52ac7b6: 18 minutes of wall time and 139 CPU minutes, within the 30 minutes
        and 150 CPU minutes (README, Run time); make logic-views at 52ac7b6
 
+   * - 16
+     - The comparator's block bench loaded the pair with ideal sinks fed from an ideal 5 uA bias, so it
+       could not see how the DAC and its bias branch behave at the strobe.
+     - Hid a missed row
+     - The bench loads the pair with the trim_dac cell, biased by its own branch as in the macro. It showed
+       three things. The sinks follow VBN, which the pair drains lift when the window opens, so the LSB at
+       the strobe is 3.4 to 4.6 mV and not 2.5 mV (the datasheet's quantisation term now carries it). The
+       tail at the strobe was 68.7 uA at ss_cold with the real bias, and 3.14 ns for a 1 mV decision once
+       the drawn DAC added 35 fF to each drain, so the tail has 100 units. The off current had been read
+       while CS and X were still settling.
+     - comparator bench, every corner, on the extracted comparator and trim_dac
+   * - 17
+     - Three margins were thin on the schematic and could be lost to layout: the anode's peak at ff_hot
+       (3.609 V against 3.63 V), the VREF filter at ff_hot (2.06 pF against 2.0 pF) and the bias step at
+       ss_cold (14.0% against 15%).
+     - Threatens anode_high and two rows of our own
+     - The inhibit switch, the VREF MIM and the bias branch are drawn as on the schematic, with the MIM at
+       its full 39 um (the kit's generator stops at 30 um unless told), and every macro bench simulates
+       the extracted blocks. ANODE_HIGH_RESULT
+     - function bench at ff_hot; comparator bench's cref_pf and trim_dac bench's bias_step_pct, every
+       corner
+   * - 18
+     - Magic extracts every finger and every edge dummy as a device, 145 MOS in trim_dac against 17 on the
+       schematic, and gives a dummy whose source and drain are both ANODE the whole net's diffusion.
+     - Budget, and a false miss
+     - layout/merge_parallel.py joins the parallel fingers of each extracted block into m-instances, drops
+       the dummies with every terminal on VSS and gives a device with one net on both sides only its own
+       diffusion. The comparator bench took 23 s instead of 108 s at ss_cold with the same figures, and
+       the quench's ANODE load reads 38.4 to 39.4 fF instead of 41.3 to 42.0 fF.
+     - tests/test_merge_parallel.py; the CI run's CPU time (README)
+   * - 19
+     - The three corners move process, supplies and temperature together, so a block could fail where
+       they pull apart.
+     - Unknown until run
+     - Each block's bench ran once at eight crossings and the function bench at ss_hot_low
+       (doc/crossings.rst). Two block budgets miss there by 2 to 3%: the quench's ANODE load at
+       fs_avdd_high (40.8 fF) and level_up's delay at ss_hot_low (0.62 ns). Both are on signoff/pending.
+     - make crossings (doc/records/crossings.txt)
+
 Review of the verification plan
 -------------------------------
 
 The plan to co-simulate the trim logic and its CPU budget were read again, looking for ways in which the new
-verification lets a defect pass or misses its own budget. Findings V1, V2 and V4 belong to this work. V3
-moves the quench fault to the quench block bench and comes with that fault, which is not built yet.
+verification lets a defect pass or misses its own budget. Findings V1, V2 and V4 belong to the work on
+the sign-off's cost, and V3 came with the quench's layout and its planted fault.
 
 .. list-table::
    :header-rows: 1
@@ -163,6 +202,15 @@ moves the quench fault to the quench block bench and comes with that fault, whic
      - After each sign-off run, make prints the CPU time of each bench from the logs of its runs
        (benches/cpu_time.py), and the README keeps the CI run's figures with its wall and CPU time.
      - the CI log; the README's run time table
+   * - V3
+     - The passive-quench fault was aimed at the function bench, which would rerun 14 transistor-level gates
+       at every corner (about 24 CPU minutes) to catch it.
+     - Budget
+     - tests/faults/passive_quench_strong.patch draws the enable and the six segments at 1.5/0.45 um in
+       the schematic and the layout alike, so LVS still matches, and the quench block bench's resistance
+       row (at least 300 kohm) catches it at 6.4 to 7.4 kohm in the quench configuration. Its fault run
+       takes 45 s.
+     - signoff/quench.toml's fault passive_quench_strong
    * - V4
      - Co-simulated, a deck that holds RSTN from time 0 never resets the logic, so CODE and DONE stay
        unknown and the pins' cells can sit half on, adding to the supply current rows.

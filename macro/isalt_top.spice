@@ -26,12 +26,13 @@ xshift_out OUTP OUTN OUT DVDD VSS level_down
 xsearch CLK RSTN CAL LOAD CODE_IN4 CODE_IN3 CODE_IN2 CODE_IN1 CODE_IN0 OUT CODE4 CODE3 CODE2 CODE1 CODE0 DONE
 + DVDD VSS trim_sar
 
-* Estimated wire loads until layout, Metal2 at 0.17 fF/um (the figure of the kit's OpenROAD platform).
-* ANODE runs 100 um from the SPAD edge to the quench and the pair, each pair drain 40 um to the latch
-* and the DAC, each latch output 60 um to level_down.
+* Estimated loads of the wires between blocks, Metal2 at 0.17 fF/um (the figure of the kit's OpenROAD
+* platform). Wiring inside the drawn blocks is in their extracted netlists. ANODE runs 100 um from the SPAD
+* edge to the quench and the pair, each pair drain 20 um from the comparator to the DAC beside it, and each
+* latch output 60 um to level_down.
 cwire_anode ANODE VSS 17f
-cwire_da DA VSS 7f
-cwire_db DB VSS 7f
+cwire_da DA VSS 3.4f
+cwire_db DB VSS 3.4f
 cwire_outp OUTP VSS 10f
 cwire_outn OUTN VSS 10f
 .ends isalt_top

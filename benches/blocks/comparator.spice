@@ -1,11 +1,8 @@
 Isalt comparator block testbench
 
-.param ibias = 5u
-.param unit = {ibias / 8}
-.param code = 16
-.param pedestal = 15.5
 .param vinn = 0.25
 .param vinp = 0.25
+.param code0_level = 0
 .param t_inh_fall = 0.5n
 .param t_strobe = 10n
 .param t_strobe_end = 15n
@@ -16,13 +13,16 @@ Isalt comparator block testbench
 Vavdd avdd 0 {vdd}
 Vsense avdd avdd_dut 0
 
-* VBP reference, four units as in the bias branch
-Ibias vbp 0 {ibias}
-XMref vbp vbp avdd avdd sg13_hv_pmos w=2u l=2u ng=1 m=4
-
-* DAC stand-in, ideal sinks that fold to zero below 0.1 V
-Bsink_a da 0 I = {code * unit} * tanh(max(v(da), 0) / 0.1)
-Bsink_b db 0 I = {pedestal * unit} * tanh(max(v(db), 0) / 0.1)
+* DAC and bias branch as in the macro, mid-scale code 10000
+* The splits carry the DAC's share of each drain node, so that the comparator's own capacitance is read apart.
+Xdac da_dac db_dac vbp code4 code3 code2 code1 code0 avdd 0 trim_dac
+Vsplit_da da da_dac 0
+Vsplit_db db db_dac 0
+Vcode4 code4 0 {dvdd}
+Vcode3 code3 0 0
+Vcode2 code2 0 0
+Vcode1 code1 0 0
+Vcode0 code0 0 {code0_level}
 
 * inputs
 Vref vref 0 {vinn}
@@ -55,45 +55,34 @@ Iprobe_outn outn 0 dc 0 ac 0
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(da) v(db) v(clk_h) v(inn) i(vsense) i(vtest)
+save v(outp) v(outn) v(da) v(db) v(clk_h) v(inn) i(vsense) i(vtest) i(vsplit_da) i(vsplit_db)
 
-* pair at balance, armed track state
-* Device names hold only on the schematic netlist.
-op
-let pair_gm = @n.xdut.xminp.nsg13_hv_pmos[gm]
-let pair_id = @n.xdut.xminp.nsg13_hv_pmos[ids]
-let pair_vsg = @n.xdut.xminp.nsg13_hv_pmos[vgs]
-let pair_vth = @n.xdut.xminp.nsg13_hv_pmos[vth]
-let pair_vsd = @n.xdut.xminp.nsg13_hv_pmos[vds]
-let pair_vdsat = @n.xdut.xminp.nsg13_hv_pmos[vdss]
-let gm_us = pair_gm * 1e6
-let pair_ua = abs(pair_id) * 1e6
-let pair_overdrive_v = abs(pair_vsg) - abs(pair_vth)
-let pair_headroom_v = abs(pair_vsd) - abs(pair_vdsat)
-let lsb_mv = @ibias[dc] / 8 / pair_gm * 1e3
 let half = @vavdd[dc] / 2
 set half = $&half
 let inn_level = @vref[dc]
 set inn_level = $&inn_level
-echo "gm_us = $&gm_us"
-echo "pair_ua = $&pair_ua"
-echo "pair_overdrive_v = $&pair_overdrive_v"
-echo "pair_headroom_v = $&pair_headroom_v"
-echo "lsb_mv = $&lsb_mv"
+let dvdd_level = @vcode4[dc]
+set dvdd_level = $&dvdd_level
 
-* node capacitance in the track state, less the 20 fF load on the outputs
+* node capacitance in the track state, less the DAC's share and the 20 fF load on the outputs
 alter @iprobe_da[acmag] = 1
 ac lin 1 100meg 100meg
-let admittance = -1 / v(da)
+let admittance = -(1 + i(vsplit_da)) / v(da)
 let da_ff = imag(admittance) / (2 * pi * 100e6) * 1e15
+let admittance = i(vsplit_da) / v(da)
+let dac_da_ff = imag(admittance) / (2 * pi * 100e6) * 1e15
 echo "da_ff = $&da_ff"
+echo "dac_da_ff = $&dac_da_ff"
 alter @iprobe_da[acmag] = 0
 
 alter @iprobe_db[acmag] = 1
 ac lin 1 100meg 100meg
-let admittance = -1 / v(db)
+let admittance = -(1 + i(vsplit_db)) / v(db)
 let db_ff = imag(admittance) / (2 * pi * 100e6) * 1e15
+let admittance = i(vsplit_db) / v(db)
+let dac_db_ff = imag(admittance) / (2 * pi * 100e6) * 1e15
 echo "db_ff = $&db_ff"
+echo "dac_db_ff = $&dac_db_ff"
 alter @iprobe_db[acmag] = 0
 
 alter @iprobe_outp[acmag] = 1
@@ -125,17 +114,14 @@ alterparam vinp = $&level
 reset
 tran 2p 60n 0 20p
 meas tran tail_on avg i(vsense) from=9n to=9.9n
-meas tran tail_off avg i(vsense) from=50n to=60n
 meas tran t_clk when v(clk_h) = $half rise=1
 meas tran t_win when v(outp) = 1.3 rise=1
 meas tran hold_win min v(outp) from=12n to=15n
 meas tran hold_lose max v(outn) from=12n to=15n
 meas tran after max v(outp) from=15.9n to=16n
 let tail_ua = tail_on * 1e6
-let tail_off_ua = abs(tail_off) * 1e6
 let regen = (t_win - t_clk) * 1e9
 echo "tail_ua = $&tail_ua"
-echo "tail_off_ua = $&tail_off_ua"
 echo "regen_avalanche_ns = $&regen"
 set hold_min = $&hold_win
 set loser_max = $&hold_lose
@@ -144,6 +130,15 @@ if hold_win < hold_lose
   let wrong = $wrong + 1
   set wrong = $&wrong
 end
+
+* off current, read 400 ns after INH rises
+* CS and X take about 200 ns to settle after the window closes. The 50 us off period averages that away,
+* so the figure is the settled current.
+reset
+tran 20p 500n 0 1n
+meas tran tail_off avg i(vsense) from=400n to=500n
+let tail_off_ua = abs(tail_off) * 1e6
+echo "tail_off_ua = $&tail_off_ua"
 
 * dark anode at TEST
 alterparam vinp = 0
@@ -193,7 +188,40 @@ while $step < 14
 end
 let trip = ($low + $high) / 2
 set trip = $&trip
+set trip_mid_mv = $trip_mv
 echo "trip_mv = $trip_mv"
+
+* LSB from the trip point at code 10001, searched within 10 mV of the mid-scale one
+let bound = $trip - 0.01
+set low = $&bound
+let bound = $trip + 0.01
+set high = $&bound
+set step = 0
+while $step < 12
+  let level = $inn_level + ($low + $high) / 2
+  set level = $&level
+  alterparam vinp = $level
+  alterparam code0_level = $dvdd_level
+  reset
+  tran 2p 14.9n 0 20p
+  meas tran decided_p find v(outp) at=14.8n
+  meas tran decided_n find v(outn) at=14.8n
+  meas tran inn_strobe find v(inn) at=9.9n
+  let trip_mv = ($level - inn_strobe) * 1e3
+  set trip_mv = $&trip_mv
+  let middle = ($low + $high) / 2
+  if decided_p > decided_n
+    set high = $&middle
+  else
+    set low = $&middle
+  end
+  let step = $step + 1
+  set step = $&step
+end
+let lsb_mv = abs($trip_mv - $trip_mid_mv)
+echo "trip_code17_mv = $trip_mv"
+echo "lsb_mv = $&lsb_mv"
+alterparam code0_level = 0
 
 * 1 mV either side of the trip point
 set regen_1mv = 0

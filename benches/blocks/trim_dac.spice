@@ -10,7 +10,7 @@ VIDD avdd avdd_dut 0
 XDUT da db vbp code4 code3 code2 code1 code0 avdd_dut 0 trim_dac
 
 * comparator tail as the VBP load
-XTAIL tail vbp avdd avdd sg13_hv_pmos w=2u l=2u ng=1 m=80
+XTAIL tail vbp avdd avdd sg13_hv_pmos w=2u l=2u ng=1 m=100
 VTAIL tail 0 1.5
 
 * pair drains held at 1.0 V
@@ -34,13 +34,11 @@ RCODE4 code4_drive code4 50
 .control
 set num_threads=1
 save i(VIDD) i(VTAIL) i(VDA) i(VDB)
-* ids of an instance with m is the current of all its units
-save @n.xdut.xmref.nsg13_hv_pmos[ids]
+save v(vbp)
 tran 0.5n 6u 0 1n
 
 let sink_a = -i(VDA)
 let sink_b = -i(VDB)
-let bias = @n.xdut.xmref.nsg13_hv_pmos[ids]
 
 * settled currents
 meas tran tail avg i(VTAIL) from=0.8u to=0.95u
@@ -52,8 +50,10 @@ meas tran full_low avg sink_a from=3.15u to=3.24u
 meas tran full_high avg sink_a from=3.4u to=3.48u
 meas tran mid avg sink_a from=4.0u to=4.15u
 meas tran pedestal avg sink_b from=4.0u to=4.15u
-meas tran bias_before avg bias from=4.8u to=4.95u
-meas tran bias_after avg bias from=5.8u to=5.95u
+* The bias resistor's current follows VBP, so the bias step is read at the pin and not from a device,
+* whose name the extracted netlist does not keep.
+meas tran bias_before avg v(vbp) from=4.8u to=4.95u
+meas tran bias_after avg v(vbp) from=5.8u to=5.95u
 
 * drain capacitance from the up and down ramps (20 V/us), which cancels the output conductance
 meas tran da_up avg sink_a from=4.2u to=4.205u
@@ -69,7 +69,7 @@ let fullscale_ua = full * 1e6
 let pedestal_ua = pedestal * 1e6
 let mid_minus_pedestal_ua = (mid - pedestal) * 1e6
 let fullscale_pct = 100 * full / (tail / 2)
-let bias_ua = bias_before * 1e6
+let vbp_v = bias_before
 let bias_step_pct = 100 * abs(bias_after - bias_before) / bias_before
 let da_rout_mohm = 1e-6 * 0.5 / (full_high - full_low)
 let sink_range_pct = 100 * (full_high - full_low) / full
@@ -77,7 +77,7 @@ let da_ff = 1e15 * (da_up - da_down) / 2 / 20e6
 let db_ff = 1e15 * (db_up - db_down) / 2 / 20e6
 
 echo "tail_ua = $&tail_ua"
-echo "bias_ua = $&bias_ua"
+echo "vbp_v = $&vbp_v"
 echo "bias_step_pct = $&bias_step_pct"
 echo "static_ua = $&static_ua"
 echo "zero_ua = $&zero_ua"

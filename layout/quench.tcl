@@ -1,0 +1,197 @@
+# Quench cell of Isalt, drawn with the kit's device generators
+
+load quench
+units microns
+
+# Helpers
+
+proc rect {layer x0 y0 x1 y1} {
+    box $x0 $y0 $x1 $y1
+    paint $layer
+}
+
+# The generator centres a cell on its poly, and with only the top gate contact drawn the poly reaches
+# 0.19 um further above the channel than below, so the channel centre sits 0.095 um under the cell centre.
+proc device {name type x y args} {
+    set parameters [dict merge {topc 1 botc 0 doports 0} $args]
+    set shift [expr {[dict get $parameters botc] ? 0.0 : 0.095}]
+    box 0 0 0 0
+    magic::gencell sg13g2::$type $name {*}$parameters
+    cellname rename [instance list celldef $name] quench_$name
+    select cell $name
+    lassign [box values] x0 y0 x1 y1
+    move to [expr {$x - ($x1 - $x0) / 2.0}] [expr {$y + $shift - ($y1 - $y0) / 2.0}]
+    select clear
+}
+
+proc via1 {x y} {
+    rect m1 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    rect m2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# Metal2 and Metal3 landings are 0.4 um square to meet their 0.144 um2 minimum area.
+proc via13 {x y} {
+    via1 $x $y
+    rect m2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# A gate contact of the generator is too small for a via, so the landing grows upward from its
+# bottom edge, away from the drain and source contacts.
+proc gate_landing {x top_of_channel} {
+    set bottom [expr {$top_of_channel + 0.14}]
+    rect m1 [expr {$x - 0.15}] $bottom [expr {$x + 0.15}] [expr {$bottom + 0.3}]
+    return [expr {$bottom + 0.15}]
+}
+
+proc port_label {name index layer x0 y0 x1 y1} {
+    rect $layer $x0 $y0 $x1 $y1
+    label $name c $layer
+    select area label
+    port make $index
+    select clear
+}
+
+# Placement
+
+# The anode devices stand in a column on the west side, next to the ANODE port, and the quench
+# segments in rows to their east. The dummy stands right beside the reset switch, so that it sees the
+# same geometry and temperature when it takes back the channel charge.
+set bus_x 2.6
+set dummy_x [expr {$bus_x + 0.915}]
+set reset_x [expr {$bus_x + 2.315}]
+set inhibit_x [expr {$bus_x + 0.89}]
+set enable_x 5.2
+set quench_x 11.4
+
+set reset_y 4.7
+set enable_y 8.2
+set inhibit_y 11.7
+set inhibit_line_y 10.0
+
+set enable_width 0.3
+set quench_width 0.3
+set quench_length 10
+set quench_pitch 1.4
+set quench_pad [expr {$quench_length / 2.0 + 0.19}]
+
+for {set segment 1} {$segment <= 6} {incr segment} {
+    set quench_y($segment) [expr {$enable_y - ($segment - 1) * $quench_pitch}]
+}
+
+set ring_top 14.9
+set ring_right 17.6
+set ring_bottom [expr {min(0.0, $quench_y(6) - $quench_width / 2.0 - 1.05)}]
+
+# Devices
+
+device Mdummy sg13_hv_nmos $dummy_x $reset_y w 2 l 0.45 nf 1 m 1 guard 0 viasrc 0 viadrn 0 viagate 0
+device Mreset sg13_hv_nmos $reset_x $reset_y w 4 l 0.45 nf 1 m 1 guard 0 viasrc 0 viadrn 0 viagate 0
+device Menable sg13_hv_nmos $enable_x $enable_y w $enable_width l 0.45 nf 1 m 1 guard 0 \
+    viasrc 0 viadrn 0 viagate 0
+
+# The pMOS keeps its bottom gate contact, because without it the generator's pSD falls short of
+# the gate (pSD.i). Its drain via column is cut to 60% so that it clears the gate via above it.
+device Minhibit sg13_hv_pmos $inhibit_x $inhibit_y w 1.5 l 0.4 nf 1 m 1 guard 1 \
+    botc 1 viasrc 0 viadrn 60 viagate 100
+
+for {set segment 1} {$segment <= 6} {incr segment} {
+    device Mquench$segment sg13_hv_nmos $quench_x $quench_y($segment) \
+        w $quench_width l $quench_length nf 1 m 1 guard 0 viasrc 0 viadrn 0 viagate 0
+}
+
+# Substrate ring
+
+# The kit's ring is widened to 0.44 um of diffusion first, because its own 0.3 um leaves the thick
+# oxide around the ring under the 0.86 um minimum width (TGO.f).
+foreach {x0 y0 x1 y1} [list 0 $ring_bottom $ring_right $ring_bottom  0 $ring_top $ring_right $ring_top \
+        0 $ring_bottom 0 $ring_top  $ring_right $ring_bottom $ring_right $ring_top] {
+    rect hvpsd [expr {$x0 - 0.22}] [expr {$y0 - 0.22}] [expr {$x1 + 0.22}] [expr {$y1 + 0.22}]
+}
+box 0 $ring_bottom $ring_right $ring_top
+sg13g2::hvsubconn_guard_draw
+
+# Anode
+
+rect m2 [expr {$bus_x - 0.1}] [expr {$reset_y - 0.15}] [expr {$bus_x + 0.1}] [expr {$inhibit_y + 0.15}]
+rect m2 [expr {$bus_x - 0.1}] [expr {$inhibit_y - 0.15}] [expr {$inhibit_x - 0.29}] [expr {$inhibit_y + 0.15}]
+rect m1 [expr {$bus_x - 0.15}] [expr {$reset_y - 0.15}] [expr {$reset_x - 0.285}] [expr {$reset_y + 0.15}]
+via1 $bus_x $reset_y
+rect m1 [expr {$bus_x - 0.15}] [expr {$enable_y - 0.08}] [expr {$enable_x - 0.285}] [expr {$enable_y + 0.08}]
+via1 $bus_x $enable_y
+
+# Quench chain
+
+set left_pad [expr {$quench_x - $quench_pad}]
+set right_pad [expr {$quench_x + $quench_pad}]
+rect m1 [expr {$enable_x + 0.285}] [expr {$enable_y - 0.08}] [expr {$left_pad + 0.13}] [expr {$enable_y + 0.08}]
+
+# Each jog starts 0.01 um past the pad centre, 0.22 um clear of the end of the gate contact.
+foreach {upper lower side} {1 2 right  2 3 left  3 4 right  4 5 left  5 6 right} {
+    if {$side eq "right"} {
+        set x0 [expr {$right_pad - 0.13}]
+        set x1 [expr {$right_pad + 0.42}]
+        set jog [expr {$right_pad + 0.01}]
+    } else {
+        set x0 [expr {$left_pad - 0.42}]
+        set x1 [expr {$left_pad + 0.13}]
+        set jog $x0
+    }
+    rect m1 $jog [expr {$quench_y($lower) - 0.08}] [expr {$jog + 0.41}] [expr {$quench_y($upper) + 0.08}]
+    foreach segment [list $upper $lower] {
+        rect m1 $x0 [expr {$quench_y($segment) - 0.08}] $x1 [expr {$quench_y($segment) + 0.08}]
+    }
+}
+
+# Test return
+
+set source_x [expr {$reset_x + 0.415}]
+rect m1 [expr {$source_x - 0.13}] [expr {$quench_y(6) - 0.15}] [expr {$source_x + 0.13}] [expr {$reset_y - 1.5}]
+rect m1 [expr {$source_x - 0.13}] [expr {$quench_y(6) - 0.08}] [expr {$left_pad + 0.13}] [expr {$quench_y(6) + 0.08}]
+via1 $source_x $quench_y(6)
+
+# Supply
+
+rect m1 [expr {$inhibit_x + 0.45}] [expr {$inhibit_y - 0.15}] [expr {$inhibit_x + 0.85}] [expr {$inhibit_y + 0.15}]
+rect m1 [expr {$inhibit_x + 0.95}] [expr {$inhibit_y - 0.15}] [expr {$quench_x + 0.15}] [expr {$inhibit_y + 0.15}]
+rect m1 [expr {$quench_x - 0.08}] [expr {$quench_y(6) + $quench_width / 2.0 + 0.14}] \
+    [expr {$quench_x + 0.08}] [expr {$inhibit_y + 0.15}]
+via1 $quench_x $inhibit_y
+
+# Gates
+
+set rst_hb_y [gate_landing $dummy_x [expr {$reset_y + 1.0}]]
+via13 $dummy_x $rst_hb_y
+rect m3 $dummy_x [expr {$rst_hb_y - 0.15}] [expr {$ring_right + 0.5}] [expr {$rst_hb_y + 0.15}]
+
+set rst_h_y [gate_landing $reset_x [expr {$reset_y + 2.0}]]
+via13 $reset_x $rst_h_y
+rect m3 $reset_x [expr {$rst_h_y - 0.15}] [expr {$ring_right + 0.5}] [expr {$rst_h_y + 0.15}]
+
+set enable_gate_y [gate_landing $enable_x [expr {$enable_y + $enable_width / 2.0}]]
+via1 $enable_x $enable_gate_y
+rect m2 [expr {$enable_x - 0.2}] [expr {$enable_gate_y - 0.2}] [expr {$enable_x + 0.2}] [expr {$enable_gate_y + 0.2}]
+rect m2 [expr {$enable_x - 0.15}] $enable_gate_y [expr {$enable_x + 0.15}] [expr {$inhibit_y + 1.115}]
+rect m2 [expr {$inhibit_x - 0.13}] [expr {$inhibit_y + 0.825}] [expr {$enable_x + 0.15}] [expr {$inhibit_y + 1.115}]
+rect m2 [expr {$enable_x - 0.15}] [expr {$inhibit_line_y - 0.15}] [expr {$ring_right + 0.5}] \
+    [expr {$inhibit_line_y + 0.15}]
+
+# The unused bottom gate via of the pMOS gets a Metal2 stub for the minimum area.
+rect m2 [expr {$inhibit_x - 0.13}] [expr {$inhibit_y - 1.115}] [expr {$inhibit_x + 0.45}] [expr {$inhibit_y - 0.825}]
+
+# Ports
+
+# ANODE leaves on the west edge, toward the SPAD and the comparator, and the gate signals on the east edge.
+port_label ANODE 1 m2 -0.5 6.85 [expr {$bus_x + 0.1}] 7.15
+port_label TEST 2 m2 [expr {$source_x - 0.15}] [expr {$ring_bottom - 0.5}] [expr {$source_x + 0.15}] $quench_y(6)
+port_label RST_H 3 m3 $ring_right [expr {$rst_h_y - 0.15}] [expr {$ring_right + 0.5}] [expr {$rst_h_y + 0.15}]
+port_label RST_HB 4 m3 $ring_right [expr {$rst_hb_y - 0.15}] [expr {$ring_right + 0.5}] [expr {$rst_hb_y + 0.15}]
+port_label INH_HB 5 m2 $ring_right [expr {$inhibit_line_y - 0.15}] [expr {$ring_right + 0.5}] \
+    [expr {$inhibit_line_y + 0.15}]
+port_label AVDD 6 m2 [expr {$quench_x - 0.15}] $inhibit_y [expr {$quench_x + 0.15}] [expr {$ring_top + 0.5}]
+port_label VSS 7 m1 8.8 [expr {$ring_bottom - 0.08}] 9.2 [expr {$ring_bottom + 0.08}]
+
+gds write $::env(LAYOUT_GDS)
+quit -noprompt

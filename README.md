@@ -38,12 +38,12 @@ finding is in [doc/design_review.rst](doc/design_review.rst).
 
 | Block | File | Contents |
 |---|---|---|
-| quench | cells/quench.sch | reset hv nMOS ANODE to TEST (4 um), half-width dummy on RST_HB, inhibit hv pMOS, passive quench of six 10 um segments with an enable (about 650 kohm) |
-| comparator | cells/comparator.sch | 100 uA pMOS tail that conducts only while INH_H is low, pMOS pair (12/0.5 um), cross-coupled latch, reset nMOS, 2.3 pF VREF filter MIM to TEST |
-| trim_dac | cells/trim_dac.sch | the one bias branch (rppd and a pMOS diode), 31 unit sinks of 0.625 uA on DA switched by CODE, 15.5 unit pedestal and a dummy on DB |
+| quench | cells/quench.sch, layout/quench.tcl | reset hv nMOS ANODE to TEST (4 um), half-width dummy on RST_HB, inhibit hv pMOS, passive quench of six 10 um segments with an enable (about 650 kohm) |
+| comparator | cells/comparator.sch, layout/comparator.tcl | 125 uA pMOS tail of 100 units that conducts only while INH_H is low, pMOS pair (12/0.5 um), cross-coupled latch, reset nMOS, 2.3 pF VREF filter MIM to TEST |
+| trim_dac | cells/trim_dac.sch, layout/trim_dac.tcl | the one bias branch (rppd and a pMOS diode), 31 unit sinks of 0.625 uA on DA switched by CODE, 15.5 unit pedestal and a dummy on DB |
 | level_up | cells/level_up.sch | DVDD to AVDD latch shifter that powers up inhibited without DVDD |
 | level_down | cells/level_down.sch | hv pull-downs setting a DVDD SR latch, output buffer |
-| isalt_top | macro/isalt_top.spice | the macro: three level_up, the analog core, level_down, the synthesised trim_sar and estimated wire loads |
+| isalt_top | macro/isalt_top.spice | the macro: three level_up, the analog core, level_down, the synthesised trim_sar and estimated loads of the wires between blocks |
 | trim_sar | rtl/trim_sar.sv | the trim search, synthesised by Yosys to sg13g2 standard cells, simulated as transistors or co-simulated in Icarus |
 
 ## Results
@@ -111,6 +111,24 @@ corner, temperature and sample that gave it. Rows that are not measured are on s
 | OUT held high 500 ns after OUTP | at least 1 | 1.08 | V | ss_cold | 1.08 | 1.32 | met on the schematic |
 | OUT held low 500 ns after OUTN | at most 0.1 | 5.3266e-06 | V | ff_hot | 1.5649e-09 | 5.3266e-06 | met on the schematic |
 
+## Layout
+
+Quench, comparator and trim_dac are drawn by Magic Tcl scripts in layout/ that place the kit's own device
+generators and paint the wiring. `make layout` writes their GDS into build/ and `make extracted` their
+extracted netlists, with the parallel fingers of each block merged into m-instances
+(layout/merge_parallel.py), which every macro bench simulates. level_up, level_down and the trim logic stay
+schematic, and the wires between blocks keep estimated loads. Each drawn block has a configuration of its
+own (signoff/quench.toml, comparator.toml, trim_dac.toml) that checks DRC in the kit's KLayout deck, LVS
+with Magic and Netgen, and one row of its block bench on the extracted netlist.
+
+| Block | Area (um2) | Matching as drawn |
+|---|---|---|
+| quench | 296 | reset switch beside its half-width dummy, inhibit pMOS in its own ring, ANODE on the edge that faces the SPAD and the pair, substrate ring around the block |
+| comparator | 4,327 | pair as one row of ten 3 um fingers, A A B B B B A A between two dummies, in an AVDD guard ring; latch halves mirrored about the pair's axis; 39 x 39 um VREF MIM beside it |
+| trim_dac | 10,497 | the 31 bit units, the 15.5-unit pedestal and the drain dummy interleaved in one 8 x 8 common-centroid array inside a ring of 36 edge dummies; switches and bias branch outside it |
+
+![quench](doc/layout_quench.png) ![comparator](doc/layout_comparator.png) ![trim_dac](doc/layout_trim_dac.png)
+
 ## Sensor model
 
 The benches drive the macro from benches/spad.spice, a bench element that is never part of the macro: a
@@ -133,7 +151,8 @@ Two commands do all the set-up on a fresh machine of this kind:
   on each configuration in signoff/.
 
 The project needs these tools on the PATH: `signoff` (the sign-off command), ngspice 45 with its Icarus
-bridge (ivlng), Icarus Verilog, xschem, Yosys and Python 3, and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run`
+bridge (ivlng), Icarus Verilog, xschem, Yosys, Magic, KLayout, Netgen and Python 3, and the IHP SG13G2 kit
+under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run`
 means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, signoff/pending,
 which also names what is not built yet. CI (`.ci/run`) installs what it uses and calls `make test`.
 
@@ -145,6 +164,10 @@ Longer runs outside CI, each recording its result in doc/records/, a failure too
 
 - `make logic-views` runs the trim search, four gates and a trip search at each corner with the trim logic as
   transistors and co-simulated, and compares the code, the bits and the trip level.
+- `make crossings` runs each block's bench at eight crossings of process, supplies and temperature and the
+  function bench at one of them (doc/crossings.rst).
+- `make layout-plots` draws doc/layout_quench.png, doc/layout_comparator.png and doc/layout_trim_dac.png
+  from the built layouts.
 
 ## Repository
 
@@ -154,8 +177,9 @@ Longer runs outside CI, each recording its result in doc/records/, a failure too
 | macro/ | the hand-written top level |
 | rtl/, logic/ | the trim search, its Yosys script, the netlist writer and the writer of its co-simulated view |
 | benches/ | the SPAD model, the board and die surroundings, the decks, and the runner of the benches that trim first (command.py, gated.py) |
-| signoff/ | the configuration, the locked limits and the pending list |
-| tests/ | tests of the runner, with test inputs in tests/cases/ |
+| layout/ | Magic Tcl scripts of the three drawn blocks, the merge of extracted fingers and the layout plotter |
+| signoff/ | the configurations (the macro and one for each drawn block), the locked limits and the pending list |
+| tests/ | tests of the runner and the merge, with test inputs in tests/cases/ and planted faults in tests/faults/ |
 | doc/ | datasheet, design notes, design review, and in doc/records/ the results of the longer runs |
 
 ## Run time
