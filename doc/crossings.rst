@@ -6,7 +6,8 @@ together. The specification's ranges also allow corners where they pull apart, s
 was run once at the eight crossings below, and the function bench at the one that stresses the trim most.
 `make crossings` runs them (benches/crossings.toml, about 15 CPU minutes) and writes its log to
 doc/records/crossings.txt, a failure too. The blocks that are drawn (quench, comparator and trim_dac) are
-simulated from their extracted netlists there, level_up and level_down from their schematics.
+simulated from their extracted netlists there, level_up and level_down from their schematics. The record
+was made on the design as committed in e3f9fb8.
 
 .. list-table::
    :header-rows: 1

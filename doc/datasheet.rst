@@ -110,9 +110,9 @@ loads the same code on every falling CLK edge.
 
 At code c the threshold is VREF + (15.5 - c) LSB plus the offset, so code 10000 is half an LSB below VREF
 before trim. The LSB at the strobe is 3.4 to 4.6 mV at the input over the three corners (comparator block
-bench on the extracted blocks). That is more than the 2.5 mV that the settled unit current gives, because
-the DAC's gate line is still settling from the window's opening when the strobe comes. The trim works on
-the LSB at the strobe, so only the quantisation term below grows.
+bench on the extracted blocks, clean-clone CI run at e3f9fb8). That is more than the 2.5 mV that the
+settled unit current gives, because the DAC's gate line is still settling from the window's opening when
+the strobe comes. The trim works on the LSB at the strobe, so only the quantisation term below grows.
 
 The residual offset after trim is budgeted as follows, against the ±25 mV of the specification.
 

@@ -27,8 +27,9 @@ bench and corner; "every corner" means tt, ss_cold and ff_hot in the sign-off ru
    * - 2
      - DAC full scale was 62% of a side current, so at code 31 the sinking side kept about half its current.
      - Degrades margin
-     - Pair at about 0.4 V overdrive (gm 246 uS at tt), LSB 2.5 mV, full scale 39% of a side at every
-       corner. The single-sided DAC with a 15.5 LSB pedestal stays.
+     - Pair at about 0.4 V overdrive, LSB 2.5 mV settled and 3.4 to 4.6 mV at the strobe (row 16), full
+       scale 31% of a side at every corner with the 100-unit tail (e3f9fb8). The single-sided DAC with a
+       15.5 LSB pedestal stays.
      - trim_dac bench's fullscale_pct at every corner; model bench at codes 0, 15 and 31 is not built yet
    * - 3
      - A cathode step inside a run couples about 0.8 V into the anode, above 3.63 V while inhibited or as a
@@ -137,10 +138,10 @@ bench and corner; "every corner" means tt, ss_cold and ff_hot in the sign-off ru
      - Hid a missed row
      - The bench loads the pair with the trim_dac cell, biased by its own branch as in the macro. It showed
        three things. The sinks follow VBN, which the pair drains lift when the window opens, so the LSB at
-       the strobe is 3.4 to 4.6 mV and not 2.5 mV (the datasheet's quantisation term now carries it). The
-       tail at the strobe was 68.7 uA at ss_cold with the real bias, and 3.14 ns for a 1 mV decision once
-       the drawn DAC added 35 fF to each drain, so the tail has 100 units. The off current had been read
-       while CS and X were still settling.
+       the strobe is 3.4 to 4.6 mV and not 2.5 mV (e3f9fb8), and the datasheet's quantisation term now
+       carries it. The tail at the strobe was 68.7 uA at ss_cold with the real bias, and a 1 mV decision
+       took 3.14 ns once the drawn DAC added 35 fF to each drain, so the tail has 100 units (94 uA and
+       2.17 ns at ss_cold at e3f9fb8). The off current had been read while CS and X were still settling.
      - comparator bench, every corner, on the extracted comparator and trim_dac
    * - 17
      - Three margins were thin on the schematic and could be lost to layout: the anode's peak at ff_hot
@@ -149,7 +150,9 @@ bench and corner; "every corner" means tt, ss_cold and ff_hot in the sign-off ru
      - Threatens anode_high and two rows of our own
      - The inhibit switch, the VREF MIM and the bias branch are drawn as on the schematic, with the MIM at
        its full 39 um (the kit's generator stops at 30 um unless told), and every macro bench simulates
-       the extracted blocks. ANODE_HIGH_RESULT
+       the extracted blocks. In the clean-clone run at e3f9fb8 the anode peaked at 3.608 V at ff_hot, the
+       VREF filter was 2.108 pF at ff_hot and the bias step 14.01% at ss_cold, all three on the extracted
+       core.
      - function bench at ff_hot; comparator bench's cref_pf and trim_dac bench's bias_step_pct, every
        corner
    * - 18

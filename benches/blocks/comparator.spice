@@ -111,6 +111,8 @@ alter @vtest[acmag] = 0
 set wrong = 0
 let level = $inn_level + 0.22
 alterparam vinp = $&level
+* reset clears the analysis time, so each stretch prints its own before it
+rusage time
 reset
 tran 2p 60n 0 20p
 meas tran tail_on avg i(vsense) from=9n to=9.9n
@@ -134,6 +136,7 @@ end
 * off current, read 400 ns after INH rises
 * CS and X take about 200 ns to settle after the window closes. The 50 us off period averages that away,
 * so the figure is the settled current.
+rusage time
 reset
 tran 20p 500n 0 1n
 meas tran tail_off avg i(vsense) from=400n to=500n
@@ -142,6 +145,7 @@ echo "tail_off_ua = $&tail_off_ua"
 
 * dark anode at TEST
 alterparam vinp = 0
+rusage time
 reset
 tran 2p 17n 0 20p
 meas tran t_clk when v(clk_h) = $half rise=1
@@ -170,6 +174,7 @@ while $step < 14
   let level = $inn_level + ($low + $high) / 2
   set level = $&level
   alterparam vinp = $level
+  rusage time
   reset
   tran 2p 14.9n 0 20p
   meas tran decided_p find v(outp) at=14.8n
@@ -202,6 +207,7 @@ while $step < 12
   set level = $&level
   alterparam vinp = $level
   alterparam code0_level = $dvdd_level
+  rusage time
   reset
   tran 2p 14.9n 0 20p
   meas tran decided_p find v(outp) at=14.8n
@@ -228,6 +234,7 @@ set regen_1mv = 0
 foreach side 1 -1
   let level = $inn_level + $trip + $side * 1m
   alterparam vinp = $&level
+  rusage time
   reset
   tran 2p 17n 0 20p
   meas tran t_clk when v(clk_h) = $half rise=1

@@ -56,6 +56,8 @@ echo "quench_test250_kohm = $&quench_test250_kohm"
 
 * passive quench at TEST = 0
 alterparam vtest=0
+* reset clears the analysis time, so each stretch prints its own before it
+rusage time
 reset
 dc vprobe -0.01 0.5 0.01
 let quench_kohm = 0.02/abs(i(vprobe)[2] - i(vprobe)[0])/1e3
@@ -94,6 +96,7 @@ echo "quench_10ns_ff = $&quench_10ns_ff"
 
 * the same falling edge with the dummy held off
 alterparam dummy_on=0
+rusage time
 reset
 tran 5p 8n 0 5p
 meas tran anode_before find v(anode) at=$&t_rst_fall

@@ -48,60 +48,66 @@ finding is in [doc/design_review.rst](doc/design_review.rst).
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` at commit 52ac7b6 on this machine (8 cores),
-with every block simulated from its schematic with estimated wire loads; nothing is drawn or extracted yet,
-and no figure comes from the model, which is not built. The table is spec/table.md of that run's
-`signoff run signoff/isalt.toml`, as signoff wrote it. "Worst" is the figure nearest its limit, "Where" the
-corner, temperature and sample that gave it. Rows that are not measured are on signoff/pending.
+Every figure below comes from one clean-clone run of `.ci/run` at commit e3f9fb8 on this machine (8 cores).
+Quench, comparator and trim_dac were simulated from their extracted layouts in every bench, level_up,
+level_down and the trim logic from their netlists, and the wires between blocks from estimated loads. No
+figure comes from the model, which is not built. The table is spec/table.md of that run's
+`signoff run signoff/isalt.toml`, as signoff wrote it. signoff says "met" where every block of the bench was
+extracted (the block benches of the drawn blocks and the noise deck) and "met on the schematic" where any
+block was not, which is every macro bench, since the level shifters and the logic are not drawn. "Worst" is
+the figure nearest its limit, "Where" the corner, temperature and sample that gave it. Rows that are not
+measured are on signoff/pending. The same run signed off the three drawn blocks (SIGNOFF PASS for
+signoff/quench.toml, comparator.toml and trim_dac.toml: KLayout DRC clean, LVS matched, the planted
+faults caught).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Wrong bits in the short function sequence, typical corner | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Wrong bits in the short function sequence, every corner | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Highest anode voltage (hv rating 3.3 V + 10%) | at most 3.63 | 3.6094 | V | ff_hot | 3.0062 | 3.6094 | met on the schematic |
-| Lowest anode voltage | at least -0.3 | -0.026257 | V | ff_hot | -0.026257 | -0.024669 | met on the schematic |
+| Highest anode voltage (hv rating 3.3 V + 10%) | at most 3.63 | 3.6084 | V | ff_hot | 3.0061 | 3.6084 | met on the schematic |
+| Lowest anode voltage | at least -0.3 | -0.020033 | V | ff_hot | -0.020033 | -0.01971 | met on the schematic |
 | Avalanche gates at 0.5 V overvoltage read as 1 (of 20), after trim | at least 20 | 20 |  | tt | 20 | 20 | met on the schematic |
 | Dark gates read as 0 (of 20), after trim | at least 20 | 20 |  | tt | 20 | 20 | met on the schematic |
-| CLK strobe edge to OUT, avalanche 1 ns before the strobe | at most 3 | 1.446 | ns | ss_cold | 1.098 | 1.446 | met on the schematic |
-| CLK strobe edge to OUT (stretch) | at most 1.5 | 1.446 | ns | ss_cold | 1.098 | 1.446 | met on the schematic (stretch) |
-| Trip point minus 0.25 V after the 27 C trim, -20 and 85 C, 20 mismatch samples | at least -25, at most 25 | 7.5 | mV | tt temp=-20 sample 4 | -4.5 | 7.5 | met on the schematic |
-| Trip point minus 0.25 V at mid-scale code, before trim (reported) | no limit | 11 | mV | tt temp=-20 sample 1 | -6 | 14 | measured on the schematic (stretch) |
+| CLK strobe edge to OUT, avalanche 1 ns before the strobe | at most 3 | 1.134 | ns | ss_cold | 0.806 | 1.134 | met on the schematic |
+| CLK strobe edge to OUT (stretch) | at most 1.5 | 1.134 | ns | ss_cold | 0.806 | 1.134 | met on the schematic (stretch) |
+| Trip point minus 0.25 V after the 27 C trim, -20 and 85 C, 20 mismatch samples | at least -25, at most 25 | 6.5 | mV | tt temp=-20 sample 6 | -6.5 | 6.5 | met on the schematic |
+| Trip point minus 0.25 V at mid-scale code, before trim (reported) | no limit | 4 | mV | tt temp=-20 sample 1 | -16 | 12 | measured on the schematic (stretch) |
 | Trip point movement for a 300 mV AVDD step | at most 15 | 0.5 | mV | tt | 0.5 | 0.5 | met on the schematic |
 | False 1s in 20 dark gates with a 100 mV, 100 MHz square wave on DVDD | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| AVDD plus DVDD power, 10 ns gate every 510 ns | at most 200 | 62.013 | uW | tt | 62.013 | 62.013 | met on the schematic |
+| AVDD plus DVDD power, 10 ns gate every 510 ns | at most 200 | 65.468 | uW | tt | 65.468 | 65.468 | met on the schematic |
 | Model trip point minus transistor trip point | at least -10, at most 10 |  | mV |  |  |  | not measured |
-| Input-referred noise, estimated from .noise | at most 1000 | 534.67 | uV | ff_hot | 488.44 | 534.67 | met on the schematic (stretch) |
+| Input-referred noise, estimated from .noise | at most 1000 | 597.76 | uV | ff_hot | 512.37 | 597.76 | met (stretch) |
 | Self-checking bench failures of the trim search | at most 0 |  |  |  |  |  | not measured |
 | Outputs unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
 | Routing and DRC violations of the stock flow | at most 0 |  |  |  |  |  | not measured |
 | Worst setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Largest VSS-to-TEST excursion from the counter bank up to the strobe, over the 20 gates | at least 50 | 66.048 | mV | ss_cold | 66.048 | 159.98 | met on the schematic |
-| Current into TEST while AVDD is up and DVDD absent, either order | at most 1 | 0.00011603 | uA | ff_hot | 2.3062e-06 | 0.00011603 | met on the schematic |
-| AVDD current while DVDD is absent, either order | at most 20 | 12.573 | uA | ff_hot | 7.7452 | 12.573 | met on the schematic |
+| Largest VSS-to-TEST excursion from the counter bank up to the strobe, over the 20 gates | at least 50 | 70.534 | mV | ss_cold | 70.534 | 170.99 | met on the schematic |
+| Current into TEST while AVDD is up and DVDD absent, either order | at most 1 | 0.000115 | uA | ff_hot | 1.1441e-06 | 0.000115 | met on the schematic |
+| AVDD current while DVDD is absent, either order | at most 20 | 12.573 | uA | ff_hot | 7.7451 | 12.573 | met on the schematic |
 | Lowest anode voltage while AVDD is up and DVDD absent (inhibited) | at least 2 | 3 | V | ss_cold | 3 | 3.5999 | met on the schematic |
-| Macro DVDD current while AVDD is absent, either order | at most 5 | 0.37747 | uA | ff_hot | 0.00076995 | 0.37747 | met on the schematic |
-| Forward current of the SPAD junction through both supply sequences | at most 1 | 0.025433 | uA | ff_hot | 4.499e-07 | 0.025433 | met on the schematic |
+| Macro DVDD current while AVDD is absent, either order | at most 5 | 0.37717 | uA | ff_hot | 0.00077161 | 0.37717 | met on the schematic |
+| Forward current of the SPAD junction through both supply sequences | at most 1 | 0.025715 | uA | ff_hot | 4.5909e-07 | 0.025715 | met on the schematic |
 | Highest anode voltage through both supply sequences and the cathode ramps | at most 3.63 | 3.608 | V | ff_hot | 3.0124 | 3.608 | met on the schematic |
-| Lowest anode voltage through both supply sequences and the cathode ramps | at least -0.3 | -3.7053e-17 | V | ss_cold | -3.7053e-17 | 4.0532e-15 | met on the schematic |
-| Reset settles ANODE from AVDD to 1 mV of TEST | at most 2 | 1.5117 | ns | ff_hot | 1.4639 | 1.5117 | met on the schematic |
-| Passive quench small-signal resistance | at least 300, at most 3000 | 623.91 | kohm | ss_cold | 623.91 | 699.99 | met on the schematic |
-| Inhibit lifts ANODE above 2 V | at most 5 | 2.8117 | ns | ss_cold | 1.5605 | 2.8117 | met on the schematic |
-| Capacitance that the quench adds to ANODE, charge 10 ns after a small step | at most 40 | 38.642 | fF | ff_hot | 37.619 | 38.642 | met on the schematic |
-| Tail current while enabled | at least 70 | 93.184 | uA | ss_cold | 93.184 | 109.36 | met on the schematic |
-| Tail current through the off period | at most 0.1 | 0.07312 | uA | ff_hot | 0.011235 | 0.07312 | met on the schematic |
-| CLK_H to the winning output at 1.3 V, avalanche input | at most 1 | 0.58246 | ns | ss_cold | 0.54421 | 0.58246 | met on the schematic |
-| CLK_H to the winning output at 1.3 V, 1 mV input | at most 3 | 1.6509 | ns | ss_cold | 1.4389 | 1.6509 | met on the schematic |
-| Unit DAC current over the pair transconductance | at least 2 | 2.4714 | mV | ss_cold | 2.4714 | 2.6667 | met on the schematic |
-| VREF filter capacitance | at least 2 | 2.06 | pF | ff_hot | 2.06 | 2.5155 | met on the schematic |
-| Pair drain A capacitance, no wiring | at most 25 | 8.6915 | fF | ss_cold | 7.1982 | 8.6915 | met on the schematic |
-| Pair drain B capacitance, no wiring | at most 25 | 8.7302 | fF | ss_cold | 7.2326 | 8.7302 | met on the schematic |
-| OUTP capacitance, no wiring | at most 25 | 7.6197 | fF | ss_cold | 7.3878 | 7.6197 | met on the schematic |
-| OUTN capacitance, no wiring | at most 25 | 7.6364 | fF | ss_cold | 7.3985 | 7.6364 | met on the schematic |
-| Wrong decisions of the block bench, both signs | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Full-scale sink over half the tail current | at most 40 | 39.037 | % | ff_hot | 38.978 | 39.037 | met on the schematic |
-| Bias current change for a 300 mV AVDD step | at most 15 | 14.013 | % | ss_cold | 10.29 | 14.013 | met on the schematic |
-| Tail current mirrored from the bias | at least 70 | 77.453 | uA | ss_cold | 77.453 | 125.66 | met on the schematic |
+| Lowest anode voltage through both supply sequences and the cathode ramps | at least -0.3 | -3.7062e-17 | V | ss_cold | -3.7062e-17 | 4.1168e-15 | met on the schematic |
+| Reset settles ANODE from AVDD to 1 mV of TEST | at most 2 | 1.5128 | ns | ff_hot | 1.465 | 1.5128 | met |
+| Passive quench small-signal resistance | at least 300, at most 3000 | 623.91 | kohm | ss_cold | 623.91 | 700 | met |
+| Inhibit lifts ANODE above 2 V | at most 5 | 2.8131 | ns | ss_cold | 1.5602 | 2.8131 | met |
+| Capacitance that the quench adds to ANODE, charge 10 ns after a small step | at most 40 | 39.357 | fF | ff_hot | 38.386 | 39.357 | met |
+| Tail current while enabled, at the strobe, biased by trim_dac | at least 70 | 94.181 | uA | ss_cold | 94.181 | 181.28 | met |
+| Tail current in the off period, settled | at most 0.1 | 0.00033693 | uA | ff_hot | 3.7516e-06 | 0.00033693 | met |
+| CLK_H to the winning output at 1.3 V, avalanche input | at most 1 | 0.63596 | ns | ss_cold | 0.39797 | 0.63596 | met |
+| CLK_H to the winning output at 1.3 V, 1 mV input | at most 3 | 2.1728 | ns | ss_cold | 1.2448 | 2.1728 | met |
+| LSB at the input, trip point at code 10001 minus at 10000 | at least 2 | 3.4288 | mV | ss_cold | 3.4288 | 4.5735 | met |
+| VREF filter capacitance | at least 2 | 2.1083 | pF | ff_hot | 2.1083 | 2.5683 | met |
+| Pair drain A capacitance of the comparator, without the DAC | at most 25 | 16.415 | fF | ff_hot | 10.806 | 16.415 | met |
+| Pair drain B capacitance of the comparator, without the DAC | at most 25 | 16.367 | fF | ff_hot | 10.8 | 16.367 | met |
+| OUTP capacitance of the comparator, without the level_down load | at most 25 | 5.9579 | fF | ff_hot | 3.2508 | 5.9579 | met |
+| OUTN capacitance of the comparator, without the level_down load | at most 25 | 6.2706 | fF | ff_hot | 3.5252 | 6.2706 | met |
+| Wrong decisions of the block bench, both signs | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Full-scale sink over half the tail current | at most 40 | 31.23 | % | ff_hot | 31.183 | 31.23 | met |
+| Bias current change for a 300 mV AVDD step | at most 15 | 14.014 | % | ss_cold | 10.29 | 14.014 | met |
+| Tail current mirrored from the bias | at least 70 | 96.816 | uA | ss_cold | 96.816 | 157.07 | met |
 | Slowest edge of OUT_H and OUT_HB from IN | at most 0.6 | 0.52551 | ns | ss_cold | 0.30964 | 0.52551 | met on the schematic |
 | Idle AVDD current with the input high | at most 100 | 0.82185 | nA | ff_hot | 2.0073e-05 | 0.82185 | met on the schematic |
 | Idle AVDD current with the input low | at most 100 | 0.76778 | nA | ff_hot | 1.553e-05 | 0.76778 | met on the schematic |
@@ -184,32 +190,34 @@ Longer runs outside CI, each recording its result in doc/records/, a failure too
 
 ## Run time
 
-The clean-clone run of `.ci/run` at commit 52ac7b6 took 1,080 s of wall time for `make test` (about
-18 minutes for the whole script) and 139 CPU minutes (138.1 user and 1.4 system, from the `times` line of
-its log). That meets the 30 minutes on 8 cores and the 150 CPU minutes that the sign-off was to be cut to;
-on a machine with 2 cores it would take about 70 minutes. The CPU time of each bench below is what
-`make signoff` printed after that run (benches/cpu_time.py: a command bench's ngspice children, a plain
-deck's analysis time). An earlier clean-clone run at eb5906a failed on two slips that 52ac7b6 mends (the
-trim_dac bench still read four bias devices, and the powerup deck stopped at ss_cold with a 20 ns step).
-Its other benches ran the same decks and took 103 CPU minutes in all and 50.7 for the trim row, so the
-machine's speed moves these figures by about a quarter from run to run.
+The clean-clone run of `.ci/run` at commit e3f9fb8 took 1,133 s of wall time for `make test` (about
+19 minutes for the whole script) and 139.6 CPU minutes (138.2 user and 1.4 system, from the `times` line of
+its log), with the drawn blocks' extraction, DRC, LVS and both planted faults in it. That meets the
+30 minutes on 8 cores and the 175 CPU minutes allowed once the core is drawn; on a machine with 2 cores it
+would take about 70 minutes. The CPU time of each bench below is what `make signoff` printed after that run
+(benches/cpu_time.py: a command bench's ngspice children, a plain deck's analysis time). In that run the
+comparator and quench block benches printed only their last analysis's time, because ngspice's `reset`
+clears it, so their figures read low; they now print it before every reset (about 0.4 and 0.2 CPU minutes
+a corner at tt, development runs). The configurations of the three drawn blocks took under a minute each.
+The previous clean-clone run at 52ac7b6, with every block from its schematic, took 139 CPU minutes, so
+the extracted netlists with merged fingers cost about the same as the schematics.
 
 | Bench | Runs | CPU minutes | Logic |
 |---|---|---|---|
-| trim | 40 | 65.8 | co-simulated |
-| function | 3 | 25.1 | transistors |
-| gates | 3 | 14.9 | co-simulated |
-| bounce | 3 | 9.9 | co-simulated |
-| supply | 3 | 7.8 | co-simulated |
-| powerup | 3 | 6.4 | transistors |
-| power | 1 | 3.3 | transistors |
-| delay | 3 | 2.6 | co-simulated |
-| level_up, trim_dac, quench, comparator, level_down, noise | 18 | 2.0 | none |
-| all | 77 | 137.6 | |
+| trim | 40 | 66.7 | co-simulated |
+| function | 3 | 24.0 | transistors |
+| gates | 3 | 13.7 | co-simulated |
+| bounce | 3 | 9.6 | co-simulated |
+| supply | 3 | 7.7 | co-simulated |
+| powerup | 3 | 4.9 | transistors |
+| delay | 3 | 2.4 | co-simulated |
+| power | 1 | 2.4 | transistors |
+| level_up, trim_dac, comparator, quench, level_down, noise | 18 | 1.4 | none |
+| all | 77 | 132.8 | |
 
 No deck stopped on a too small time step in that run, so none was run again. The first cut's sign-off
 took 7,192 s and about 608 CPU minutes. The trim logic as transistors was three quarters of every device
 evaluation, so every bench but function, power and powerup co-simulates it in Icarus, and the DAC's and
 the counter bank's units are simulated as one instance each with m. `make logic-views` shows that both
 views give the same code and bits and trip levels within 0.25 mV at each corner
-(doc/records/logic_views.txt, run at 52ac7b6, 42 CPU minutes).
+(doc/records/logic_views.txt, run at 52ac7b6 on the schematics, 42 CPU minutes).
