@@ -197,8 +197,9 @@ its log), with the drawn blocks' extraction, DRC, LVS and both planted faults in
 would take about 70 minutes. The CPU time of each bench below is what `make signoff` printed after that run
 (benches/cpu_time.py: a command bench's ngspice children, a plain deck's analysis time). In that run the
 comparator and quench block benches printed only their last analysis's time, because ngspice's `reset`
-clears it, so their figures read low; they now print it before every reset (about 0.4 and 0.2 CPU minutes
-a corner at tt, development runs). The configurations of the three drawn blocks took under a minute each.
+clears it, so their figures read low; they now print it before every reset. A second clean-clone run at
+9a52b1b, with that change, gave the same results table, 1,094 s of wall time for `make test` and 136.8 CPU
+minutes, with 1.0 and 0.3 CPU minutes for the comparator and quench benches. The configurations of the three drawn blocks took under a minute each.
 The previous clean-clone run at 52ac7b6, with every block from its schematic, took 139 CPU minutes, so
 the extracted netlists with merged fingers cost about the same as the schematics.
 
