@@ -166,63 +166,48 @@ if hold_win < hold_lose
   set wrong = $&wrong
 end
 
-* trip point by bisection, decision read just before CLK falls
+* trip point by bisection at code 10000, then at 10001 within 10 mV of it for the LSB
+* Each decision is read just before CLK falls.
 set low = -0.02
 set high = 0.02
-set step = 0
-while $step < 14
-  let level = $inn_level + ($low + $high) / 2
-  set level = $&level
-  alterparam vinp = $level
-  rusage time
-  reset
-  tran 2p 14.9n 0 20p
-  meas tran decided_p find v(outp) at=14.8n
-  meas tran decided_n find v(outn) at=14.8n
-  meas tran inn_strobe find v(inn) at=9.9n
-  let trip_mv = ($level - inn_strobe) * 1e3
-  set trip_mv = $&trip_mv
-  let middle = ($low + $high) / 2
-  if decided_p > decided_n
-    set high = $&middle
-  else
-    set low = $&middle
+set steps = 14
+set pass = 0
+foreach code_level 0 $dvdd_level
+  set step = 0
+  while $step < $steps
+    let level = $inn_level + ($low + $high) / 2
+    set level = $&level
+    alterparam vinp = $level
+    alterparam code0_level = $code_level
+    rusage time
+    reset
+    tran 2p 14.9n 0 20p
+    meas tran decided_p find v(outp) at=14.8n
+    meas tran decided_n find v(outn) at=14.8n
+    meas tran inn_strobe find v(inn) at=9.9n
+    let trip_mv = ($level - inn_strobe) * 1e3
+    set trip_mv = $&trip_mv
+    let middle = ($low + $high) / 2
+    if decided_p > decided_n
+      set high = $&middle
+    else
+      set low = $&middle
+    end
+    let step = $step + 1
+    set step = $&step
   end
-  let step = $step + 1
-  set step = $&step
-end
-let trip = ($low + $high) / 2
-set trip = $&trip
-set trip_mid_mv = $trip_mv
-echo "trip_mv = $trip_mv"
-
-* LSB from the trip point at code 10001, searched within 10 mV of the mid-scale one
-let bound = $trip - 0.01
-set low = $&bound
-let bound = $trip + 0.01
-set high = $&bound
-set step = 0
-while $step < 12
-  let level = $inn_level + ($low + $high) / 2
-  set level = $&level
-  alterparam vinp = $level
-  alterparam code0_level = $dvdd_level
-  rusage time
-  reset
-  tran 2p 14.9n 0 20p
-  meas tran decided_p find v(outp) at=14.8n
-  meas tran decided_n find v(outn) at=14.8n
-  meas tran inn_strobe find v(inn) at=9.9n
-  let trip_mv = ($level - inn_strobe) * 1e3
-  set trip_mv = $&trip_mv
-  let middle = ($low + $high) / 2
-  if decided_p > decided_n
-    set high = $&middle
-  else
-    set low = $&middle
+  if $pass = 0
+    let trip = ($low + $high) / 2
+    set trip = $&trip
+    set trip_mid_mv = $trip_mv
+    echo "trip_mv = $trip_mv"
+    let bound = $trip - 0.01
+    set low = $&bound
+    let bound = $trip + 0.01
+    set high = $&bound
+    set steps = 12
   end
-  let step = $step + 1
-  set step = $&step
+  set pass = 1
 end
 let lsb_mv = abs($trip_mv - $trip_mid_mv)
 echo "trip_code17_mv = $trip_mv"
