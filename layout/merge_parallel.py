@@ -65,10 +65,9 @@ def merge(text):
     if not any(line.lower().startswith(".subckt") for line in lines):
         raise NetlistError("no .subckt in the netlist")
     groups = OrderedDict()
-    first_line = {}
     kept = []
     dropped = 0
-    for index, line in enumerate(lines):
+    for line in lines:
         parsed = parse_mos(line) if line[:1] in "Xx" else None
         if parsed is None:
             kept.append(line)
@@ -88,22 +87,21 @@ def merge(text):
             terminals = [source, gate, drain, bulk]
         count = int(value(parameters.get("m", "1")))
         if key not in groups:
-            groups[key] = {"name": name, "terminals": terminals, "model": model,
-                           "parameters": parameters, "count": 0, "sums": dict.fromkeys(AVERAGED, 0.0)}
-            first_line[key] = len(kept)
+            groups[key] = {"name": name, "terminals": terminals, "model": model, "parameters": parameters,
+                           "count": 0, "sums": dict.fromkeys(AVERAGED, 0.0), "slot": len(kept)}
             kept.append(None)
         group = groups[key]
         group["count"] += count
         for field in AVERAGED:
             group["sums"][field] += count * value(parameters.get(field, "0"))
-    for key, group in groups.items():
+    for group in groups.values():
         parameters = OrderedDict(group["parameters"])
         for field in AVERAGED:
             if field in parameters:
                 parameters[field] = f"{group['sums'][field] / group['count']:.6g}"
         parameters["m"] = str(group["count"])
         text_parameters = " ".join(f"{k}={v}" for k, v in parameters.items())
-        kept[first_line[key]] = " ".join([group["name"], *group["terminals"], group["model"], text_parameters])
+        kept[group["slot"]] = " ".join([group["name"], *group["terminals"], group["model"], text_parameters])
     return "\n".join(kept) + "\n", len(groups), dropped
 
 
