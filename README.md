@@ -199,7 +199,10 @@ would take about 70 minutes. The CPU time of each bench below is what `make sign
 comparator and quench block benches printed only their last analysis's time, because ngspice's `reset`
 clears it, so their figures read low; they now print it before every reset. A second clean-clone run at
 9a52b1b, with that change, gave the same results table, 1,094 s of wall time for `make test` and 136.8 CPU
-minutes, with 1.0 and 0.3 CPU minutes for the comparator and quench benches. The configurations of the three drawn blocks took under a minute each.
+minutes, with 1.0 and 0.3 CPU minutes for the comparator and quench benches. A third at e3a9707, after a
+refactor of the comparator bench's trip searches that prints the same figures, gave the same table again,
+1,263 s and 159.3 CPU minutes (trim 80.0 of them): the same decks, on a slower day of this machine, so the
+175 CPU minutes have about 15 minutes of margin. The configurations of the three drawn blocks took under a minute each.
 The previous clean-clone run at 52ac7b6, with every block from its schematic, took 139 CPU minutes, so
 the extracted netlists with merged fingers cost about the same as the schematics.
 
