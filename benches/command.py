@@ -8,6 +8,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from gated import (BREAKDOWN, MIDSCALE, THRESHOLD, BenchError, Gate, Sequence, Simulator,  # noqa: E402
                    logic_level, peak_bounce, require, trim, trip_levels, wrong_bits, worst_shift)
+from window import OVERVOLTAGES, detection_window  # noqa: E402
 
 # expected LSB at the input, which centres the untrimmed search
 LSB = 0.0025
@@ -182,8 +183,18 @@ def view_differences(one, other):
             "trip_difference_mv": abs(level - other_level) * 1000}
 
 
+def window(simulator, setting):
+    code, _ = trim(simulator, setting["avdd"], setting["dvdd"])
+    report("code", code)
+    edges = detection_window(simulator, code, setting["avdd"], setting["dvdd"])
+    for overvoltage in OVERVOLTAGES:
+        label = f"{overvoltage:g}".replace(".", "v")
+        report(f"earliest_{label}_ns", edges[overvoltage, "earliest"])
+        report(f"latest_{label}_ns", edges[overvoltage, "latest"])
+
+
 BENCHES = {"function": function, "gates": gates, "delay": delay, "trim": trim_bench,
-           "supply": supply, "bounce": bounce, "logic_views": logic_views}
+           "supply": supply, "bounce": bounce, "logic_views": logic_views, "window": window}
 
 # The function bench shows the whole circuit at transistor level; the others co-simulate the trim logic.
 TRANSISTOR_BENCHES = ("function",)

@@ -73,6 +73,7 @@ class Sequence:
     hold_read: bool = True
     delay_gates: tuple = ()
     waveforms: str | None = None
+    avalanche_end: float = STROBE
 
     def gate_start(self, index):
         return FIRST_GATE + index * PERIOD
@@ -195,7 +196,7 @@ def stimulus(sequence):
             wave.settle(start + INH_RISE, 0.0)
 
         if gate.avalanche is not None:
-            if not 0.0 <= gate.avalanche < STROBE:
+            if not 0.0 <= gate.avalanche < sequence.avalanche_end:
                 raise BenchError(f"avalanche at {gate.avalanche} ns lies outside the gate")
             trigger.set(start + gate.avalanche, 1.0)
             trigger.set(start + gate.avalanche + 0.1, 0.0)
@@ -444,6 +445,17 @@ def check_ready(results, sequence, logic):
         raise BenchError(f"the code before the first gate is {code:05b}, not the loaded {sequence.code_of(0):05b}")
 
 
+def header_at(header, folder, temperature):
+    """A copy of a run's header at another temperature, so that the mismatch draw stays the same."""
+    text = Path(header).read_text()
+    lines = [line for line in text.splitlines() if line.strip().lower().startswith(".temp")]
+    if len(lines) != 1:
+        raise BenchError(f"the header has {len(lines)} .temp lines, not one")
+    path = Path(folder) / f"header_{temperature:g}C.spice"
+    path.write_text(text.replace(lines[0], f".temp {temperature}"))
+    return path
+
+
 class Simulator:
     """Writes decks into one run folder and runs ngspice on them, one thread each."""
 
@@ -472,14 +484,7 @@ class Simulator:
         (self.folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
     def header_at(self, temperature):
-        """The run's header with its temperature replaced, so that the mismatch draw stays the same."""
-        text = self.header.read_text()
-        lines = [line for line in text.splitlines() if line.strip().lower().startswith(".temp")]
-        if len(lines) != 1:
-            raise BenchError(f"the header has {len(lines)} .temp lines, not one")
-        path = self.folder / f"header_{temperature:g}C.spice"
-        path.write_text(text.replace(lines[0], f".temp {temperature}"))
-        return path
+        return header_at(self.header, self.folder, temperature)
 
     def run(self, sequence, name, temperature=None):
         temperature = self.temperature if temperature is None else temperature

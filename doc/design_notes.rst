@@ -191,6 +191,44 @@ Two ngspice control traps
    `reset` commands, so the runs after the code-10001 search still had bit 0 on until the bench set it
    back. Sums go through `let`, and every altered parameter is set back where its use ends.
 
+Model and trim logic
+--------------------
+
+Reset injection with the level shifters driving
+   The quench bench, whose RST_H and RST_HB are ideal 200 ps edges, leaves the anode 3.9 mV above TEST
+   after RST falls (tt). In the model's block runs, where level_up drives both lines as in the macro, the
+   anode sits 8.2 to 9.5 mV below TEST at the strobe at every corner (model bench). With the real,
+   slower edges most of the reset switch's channel charge leaves through TEST while the switch still
+   conducts, and the dummy takes its whole channel charge from the anode. The trim cancels this, so the
+   design is unchanged, and the model takes its injection from runs with the level shifters.
+
+Trip point against code
+   The model first took the sink currents at the strobe and the settled DAC unit. At code 0 it then gave
+   288.8 mV against 325.3 mV on the transistors (tt). At the strobe the 31 switched-off units of code 0
+   still draw 5 uA from drain A while their floating sources charge, and the pedestal carries 22.6 uA
+   at code 0 against 15.1 uA at code 31, because those sources also lift VBN through the units' gates.
+   The trim curve is therefore steeper below mid-scale than above it (see doc/records/model_codes.txt).
+   The design is unchanged, since the search works on the real curve, and the model takes the sink
+   currents of each code from its own block run.
+
+Block runs at the model's own trip point
+   The sink currents that count are those over the comparator's integration time, from the release of
+   its reset to the outputs' common mode reaching 0.5 V, because the capacitive currents of the rising
+   drains belong to the balance too. Away from its trip point the latch starts to decide within that time
+   and the drain currents follow, so the model moves about half as fast as the level of the run, the
+   other way. At code 0 a run at 300 mV gave a model trip of 339 mV and one at 335 mV gave 321 mV
+   (development runs, tt). The model bench therefore runs each code three times,
+   each at a secant step towards the level where the model's trip point equals the level of its run.
+   This ties the model a little to the block's own decision: with the pair fault planted, the model moved
+   by 33 mV at code 15 while the transistors moved by 137 mV (model bench on a patched copy, tt). The
+   fault still shows as a disagreement of 88 to 145 mV over the three corners.
+
+Clock waveform lost in the flow
+   The stock flow's reference constraints after global routing recreate the clock without its waveform,
+   so the falling edge moved from 5 ns to 10 ns, and the flow's own report showed -0.95 ns of setup slack
+   on CODE. flow/post_grt.tcl reads the constraints again after global routing, and the flow's report
+   then agrees with the final timing run (1.30 ns).
+
 Layout and extraction
 ---------------------
 

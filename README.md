@@ -157,8 +157,9 @@ Two commands do all the set-up on a fresh machine of this kind:
   on each configuration in signoff/.
 
 The project needs these tools on the PATH: `signoff` (the sign-off command), ngspice 45 with its Icarus
-bridge (ivlng), Icarus Verilog, xschem, Yosys, Magic, KLayout, Netgen and Python 3, and the IHP SG13G2 kit
-under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run`
+bridge (ivlng), Icarus Verilog, xschem, Yosys, Magic, KLayout, Netgen, OpenROAD and Python 3, the IHP
+SG13G2 kit under `$PDK_ROOT`, and OpenROAD-flow-scripts with its ihp-sg13g2 platform under `$FLOW_HOME`
+(/opt/orfs/flow by default). Only a last line of `SIGNOFF PASS` from `signoff run`
 means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, signoff/pending,
 which also names what is not built yet. CI (`.ci/run`) installs what it uses and calls `make test`.
 
@@ -170,6 +171,11 @@ Longer runs outside CI, each recording its result in doc/records/, a failure too
 
 - `make logic-views` runs the trim search, four gates and a trip search at each corner with the trim logic as
   transistors and co-simulated, and compares the code, the bits and the trip level.
+- `make model-records` runs the model at every code at each corner, and at tt its residual after a 27 C
+  search from -20 to 85 C with transistor points and its yield over 1000 mismatch samples
+  (doc/records/model_codes.txt and model_temperature.txt).
+- `make window` measures the detection window, the earliest and latest photon arrival that reads 1, at
+  each corner (doc/records/window.txt).
 - `make crossings` runs each block's bench at eight crossings of process, supplies and temperature and the
   function bench at one of them (doc/crossings.rst).
 - `make layout-plots` draws doc/layout_quench.png, doc/layout_comparator.png and doc/layout_trim_dac.png
@@ -181,8 +187,10 @@ Longer runs outside CI, each recording its result in doc/records/, a failure too
 |---|---|
 | cells/ | xschem leaf cells, netlisted at build time into build/cells/ |
 | macro/ | the hand-written top level |
-| rtl/, logic/ | the trim search, its Yosys script, the netlist writer and the writer of its co-simulated view |
-| benches/ | the SPAD model, the board and die surroundings, the decks, and the runner of the benches that trim first (command.py, gated.py) |
+| rtl/, logic/ | the trim search, its Yosys script, the netlist writer, the writer of its co-simulated view, and its self-checking bench and reset test in Icarus |
+| model/ | the Python model of the threshold, its trim, supply coupling, noise and dark counts |
+| flow/ | the trim search's configuration and constraints for the stock OpenROAD flow |
+| benches/ | the SPAD model, the board and die surroundings, the decks, the runner of the benches that trim first (command.py, gated.py), the model bench (model.py, model_core.spice) and the logic's benches (sar_logic.py, sar_flow.py) |
 | layout/ | Magic Tcl scripts of the three drawn blocks, the merge of extracted fingers and the layout plotter |
 | signoff/ | the configurations (the macro and one for each drawn block), the locked limits and the pending list |
 | tests/ | tests of the runner and the merge, with test inputs in tests/cases/ and planted faults in tests/faults/ |
