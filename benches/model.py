@@ -6,6 +6,7 @@ import re
 import resource
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 BENCHES = Path(__file__).resolve().parent
@@ -22,6 +23,10 @@ STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "
 
 # the model is compared with the transistors at these codes
 CODES = (0, 15, 31)
+
+# The row allows 10 mV either way, so the transistors' trip points are searched to 2 mV, a gate a search
+# fewer than the 1 mV of the trim bench.
+TRIP_RESOLUTION = 0.002
 
 # gate timing of the block runs, in ns
 GATE_START = 1.0
@@ -53,7 +58,11 @@ def parse_figures(text, names):
 
 
 STROBE_FIGURES = ("sink_a", "sink_b", "anode_level", "vref_level", "integration_ns")
-PAIR_FIGURES = ("pair_gm", "tail_current")
+PAIR_FIGURES = ("pair_gm", "tail_current", "stepped_tail_current")
+
+# the supply row's step, inside 3.0 to 3.6 V
+SUPPLY_STEP = 0.3
+AVDD_RANGE = (3.0, 3.6)
 
 
 def strobe_control(levels, avdd):
@@ -83,7 +92,12 @@ def strobe_control(levels, avdd):
     return lines
 
 
-def pair_control():
+def supply_step(avdd):
+    """300 mV up, or down where up would leave the range."""
+    return SUPPLY_STEP if avdd + SUPPLY_STEP <= AVDD_RANGE[1] + 1e-6 else -SUPPLY_STEP
+
+
+def pair_control(avdd):
     """Transconductance of the pair at the track state, from two ac runs at the latch outputs.
 
     With the latch in reset, the output difference carries the drain current difference through the
@@ -108,6 +122,10 @@ def pair_control():
         "let pair_gm = $input_gain / sink_gain",
         "let tail_current = $tail_current",
         "print pair_gm tail_current",
+        f"alter vavdd = {avdd + supply_step(avdd):g}",
+        "op",
+        "let stepped_tail_current = i(vsense_tail)",
+        "print stepped_tail_current",
         "rusage time",
     ]
 
@@ -147,7 +165,7 @@ class BlockRuns:
         return log
 
     def pair(self, avdd, dvdd, cathode):
-        log = self.run("pair", pair_control(), avdd, dvdd, cathode)
+        log = self.run("pair", pair_control(avdd), avdd, dvdd, cathode)
         return parse_figures(log, PAIR_FIGURES)
 
     def strobe(self, levels, avdd, dvdd, cathode):
@@ -173,7 +191,8 @@ def strobe_figures(log, levels):
 
 
 def block_parameters(blocks, codes, avdd, dvdd, cathode=BREAKDOWN - 1.0, passes=PASSES):
-    """The model's parameters at the trim bias, each code's block run at the model's trip point."""
+    """The model's parameters at the trim bias, each code's block run at the model's trip point, and the
+    bias branch's supply slope (per V) from the tail current at the stepped AVDD."""
     pair = blocks.pair(avdd, dvdd, cathode)
     levels = {code: model.trip_point(code, model.DESIGN) for code in codes}
     history = {code: [] for code in codes}
@@ -186,7 +205,8 @@ def block_parameters(blocks, codes, avdd, dvdd, cathode=BREAKDOWN - 1.0, passes=
     for code in codes:
         level, predicted = history[code][-1]
         print(f"code {code}: block run at {level * 1e3:.2f} mV, model {predicted * 1e3:.2f} mV", flush=True)
-    return parameters
+    slope = (pair["stepped_tail_current"] / pair["tail_current"] - 1) / supply_step(avdd)
+    return parameters, slope
 
 
 def self_consistent_level(history):
@@ -215,11 +235,27 @@ def environment():
             "dvdd": float(os.environ["SIGNOFF_DVDD"]), "temperature": float(os.environ["SIGNOFF_TEMP"])}
 
 
+# the noise bench's bandwidth, half the inverse of the 1.5 ns integration, and the VREF filter
+NOISE_BANDWIDTH = 330e6
+REFERENCE_CAPACITANCE = 2.3e-12
+
+
+def anode_capacitance(cathode=BREAKDOWN - 1.0, wiring=17e-15, quench=39e-15):
+    """The SPAD junction at the trim bias (benches/spad.spice), the wiring and the quench."""
+    return 1.465e-12 / math.sqrt(1 + cathode / 0.99) + wiring + quench
+
+
 def agreement(setting):
     blocks = BlockRuns(Path(setting["folder"]) / "blocks", setting["header"], setting["netlist"])
-    parameters = block_parameters(blocks, CODES, setting["avdd"], setting["dvdd"])
+    parameters, bias_slope = block_parameters(blocks, CODES, setting["avdd"], setting["dvdd"])
     report("pair_gm_us", parameters.pair_gm * 1e6)
     report("tail_ua", parameters.tail_current * 1e6)
+    report("bias_slope_pct_per_v", bias_slope * 100)
+    step = supply_step(setting["avdd"])
+    report("model_supply_shift_mv", model.supply_coupling(15, parameters, bias_slope, step) * 1e3)
+    sink_gm = 2 * (parameters.at(15).sink_a + parameters.at(15).sink_b) / UNIT_OVERDRIVE
+    report("model_noise_uv", model.input_noise(parameters, setting["temperature"], NOISE_BANDWIDTH,
+                                               anode_capacitance(), REFERENCE_CAPACITANCE, sink_gm) * 1e6)
     predicted = {code: model.trip_point(code, parameters) for code in CODES}
     for code in CODES:
         strobe = parameters.at(code)
@@ -228,10 +264,7 @@ def agreement(setting):
         report(f"vref_kick{code}_mv", strobe.vref_kick * 1e3)
         report(f"model_trip{code}_mv", predicted[code] * 1e3)
 
-    simulator = Simulator(setting["folder"], setting["header"], setting["netlist"], setting["temperature"],
-                          "cosim")
-    measured = trip_levels(simulator, [(code, predicted[code]) for code in CODES], setting["avdd"],
-                           setting["dvdd"])
+    measured = transistor_trips(setting, [(code, predicted[code]) for code in CODES])
     errors = []
     for code, level in zip(CODES, measured):
         report(f"transistor_trip{code}_mv", level * 1e3)
@@ -239,12 +272,31 @@ def agreement(setting):
     report("trip_error_mv", worst_shift(0.0, errors) * 1e3)
 
 
+def transistor_trips(setting, targets, resolution=TRIP_RESOLUTION):
+    """Trip points of the macro, one search for each (code, expected level).
+
+    The searches run side by side, each in its own folder and its own ngspice runs, one gate a round, so
+    that a planted fault that moves every trip point far from the model costs wall time once, not three times.
+    """
+    def search(code, center):
+        simulator = Simulator(Path(setting["folder"]) / f"search_code{code}", setting["header"],
+                              setting["netlist"], setting["temperature"], "cosim")
+        [level] = trip_levels(simulator, [(code, center)], setting["avdd"], setting["dvdd"],
+                              resolution=resolution)
+        print(f"code {code}: trip point found in {simulator.count} rounds", flush=True)
+        return level
+
+    with ThreadPoolExecutor(max_workers=len(targets)) as pool:
+        searches = [pool.submit(search, code, center) for code, center in targets]
+        return [result.result() for result in searches]
+
+
 # Records outside CI, each at the corner that the sign-off tool gives
 
 def codes_record(setting):
     """The model's trip point and step at every code."""
     blocks = BlockRuns(Path(setting["folder"]) / "blocks", setting["header"], setting["netlist"])
-    parameters = block_parameters(blocks, model.CODES, setting["avdd"], setting["dvdd"])
+    parameters, _ = block_parameters(blocks, model.CODES, setting["avdd"], setting["dvdd"])
     report("pair_gm_us", parameters.pair_gm * 1e6)
     report("tail_ua", parameters.tail_current * 1e6)
     for code in model.CODES:
@@ -270,21 +322,37 @@ RESIDUAL_LIMIT = 0.025
 
 
 def temperature_record(setting):
-    """Residual after a 27 C search over temperature, its yield over mismatch, and transistor points."""
+    """Residual after a 27 C search over temperature, its yield over mismatch, and transistor points.
+
+    The model's search and the transistors' may end on neighbouring codes where a trip point lies within a
+    mV or two of the threshold, so the model's line is given at both codes.
+    """
     folder = Path(setting["folder"])
-    tables = {}
-    for temperature in (TRIM_TEMPERATURE,) + ENDS:
-        blocks = BlockRuns(folder / f"blocks_{temperature:g}C", setting["header"], setting["netlist"],
-                           temperature)
-        tables[temperature] = block_parameters(blocks, model.CODES, setting["avdd"], setting["dvdd"])
-    found = model.search(lambda code: model.trip_point(code, tables[TRIM_TEMPERATURE]))
-    report("code", found)
+    simulator = Simulator(folder, setting["header"], setting["netlist"], setting["temperature"], "cosim")
+    transistor_code, _ = trim(simulator, setting["avdd"], setting["dvdd"])
+
+    def tables_at(temperature, codes):
+        blocks = BlockRuns(folder / f"blocks_{temperature_name(temperature)}", setting["header"],
+                           setting["netlist"], temperature)
+        return block_parameters(blocks, codes, setting["avdd"], setting["dvdd"])[0]
+
+    tables = {temperature: tables_at(temperature, model.CODES) for temperature in (TRIM_TEMPERATURE,) + ENDS}
+    model_code = model.search(lambda code: model.trip_point(code, tables[TRIM_TEMPERATURE]))
+    report("model_code", model_code)
+    report("transistor_code", transistor_code)
+    codes = sorted({model_code, transistor_code})
     for temperature in LINE_TEMPERATURES:
-        if temperature not in tables:
-            blocks = BlockRuns(folder / f"blocks_{temperature:g}C", setting["header"], setting["netlist"],
-                               temperature)
-            tables[temperature] = block_parameters(blocks, (found,), setting["avdd"], setting["dvdd"])
-        report(f"model_residual_{temperature:g}C_mv", model.residual(found, tables[temperature]) * 1e3)
+        parameters = tables.get(temperature) or tables_at(temperature, codes)
+        for code in codes:
+            report(f"model_code{code}_residual_{temperature_name(temperature)}_mv",
+                   model.residual(code, parameters) * 1e3)
+
+    for temperature in TRANSISTOR_TEMPERATURES:
+        expected = model.trip_point(transistor_code, tables[temperature])
+        [level] = trip_levels(simulator, [(transistor_code, expected)], setting["avdd"], setting["dvdd"],
+                              temperature)
+        report(f"transistor_code{transistor_code}_residual_{temperature_name(temperature)}_mv",
+               (level - model.THRESHOLD) * 1e3)
 
     parameters = tables[TRIM_TEMPERATURE]
     devices = matched_devices(parameters)
@@ -307,13 +375,10 @@ def temperature_record(setting):
     print(f"histogram untrimmed_mv {histogram(untrimmed)}", flush=True)
     print(f"histogram residual_mv {histogram(worst)}", flush=True)
 
-    simulator = Simulator(folder, setting["header"], setting["netlist"], setting["temperature"], "cosim")
-    code, _ = trim(simulator, setting["avdd"], setting["dvdd"])
-    report("transistor_code", code)
-    for temperature in TRANSISTOR_TEMPERATURES:
-        expected = model.trip_point(code, tables[temperature]) if temperature in tables else model.THRESHOLD
-        [level] = trip_levels(simulator, [(code, expected)], setting["avdd"], setting["dvdd"], temperature)
-        report(f"transistor_residual_{temperature:g}C_mv", (level - model.THRESHOLD) * 1e3)
+
+def temperature_name(temperature):
+    """A temperature as a figure's name allows it: 85c, m20c."""
+    return f"{'m' if temperature < 0 else ''}{abs(temperature):g}c"
 
 
 def histogram(values, width=0.001):

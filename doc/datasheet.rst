@@ -70,10 +70,34 @@ Pins
      -
      - 3.3 V, 1.2 V and the common ground (substrate)
 
+Pin timing
+----------
+
+Times are from the rising edge of RST, which opens the gate. Every input has 200 ps edges.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Timing
+   * - RST
+     - High for 2.5 ns from 0. The standard period is 510 ns.
+   * - INH
+     - Falls at 0.5 ns and rises at 16 ns.
+   * - CLK
+     - Rises at 10 ns (the strobe) and stays high 5 ns.
+   * - OUT
+     - Valid at most 3 ns after CLK rises (1.13 ns at ss_cold, see Characteristics), held until the next
+       strobe.
+   * - CAL, LOAD, CODE_IN, RSTN
+     - Change in the off period, from 2 ns after CLK falls until the next gate.
+   * - CODE, DONE
+     - Change on the falling CLK edge, settled well before the next gate. The trim logic is timed for a
+       20 ns period with a 5% derate, so any period from the standard 510 ns down to what the gate
+       sequence needs is covered.
+
 Normal operation
 ----------------
-
-Times are from the rising edge of RST. All inputs have 200 ps edges.
 
 .. list-table::
    :header-rows: 1
@@ -81,14 +105,16 @@ Times are from the rising edge of RST. All inputs have 200 ps edges.
    * - Time
      - Event
    * - 0
-     - RST rises. ANODE is pulled from AVDD to TEST and the SPAD is armed.
+     - RST rises. ANODE is pulled from AVDD to TEST and the SPAD is armed as the anode falls below the
+       overvoltage.
    * - 0.5 ns
      - INH falls. The inhibit opens onto a held node and the comparator's tail turns on.
    * - 2.5 ns
      - RST falls. ANODE is held only by the passive quench (about 650 kohm).
-   * - 0 to 10 ns
-     - An avalanche raises ANODE by about the overvoltage and quenches itself. One during the reset pulse
-       flows through the reset switch until RST falls, and also reads 1.
+   * - 0.85 to 10.1 ns
+     - A photon that arrives in this window at 0.5 V overvoltage reads 1 (tt). The avalanche raises
+       ANODE by about the overvoltage and quenches itself. One during the reset pulse flows through the
+       reset switch until RST falls, and also reads 1.
    * - 10 ns
      - CLK rises. The latch regenerates and OUT follows within 3 ns.
    * - 15 ns
@@ -98,31 +124,71 @@ Times are from the rising edge of RST. All inputs have 200 ps edges.
 
 The cathode must only change while the SPAD is inhibited, at no more than 10 mV/ns.
 
+Detection window
+----------------
+
+A photon that arrives before the reset switch has pulled the anode below the overvoltage finds the SPAD
+still under breakdown and cannot read 1, and one that arrives too close to the strobe cannot lift the
+anode above the threshold before the latch decides. The window below is the earliest and the latest
+arrival after RST rises that reads 1, measured on the macro after a 27 C trim, to 0.05 ns (`make window`,
+doc/records/window.txt, extracted core, run on the design of e09b30b).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Earliest at 0.5 V (ns)
+     - Latest at 0.5 V (ns)
+     - Earliest at 1.5 V (ns)
+     - Latest at 1.5 V (ns)
+   * - tt
+     - 0.85
+     - 10.15
+     - 0.6
+     - 10.5
+   * - ss_cold
+     - 1.0
+     - 10.2
+     - 0.65
+     - 10.5
+   * - ff_hot
+     - 0.85
+     - 10.1
+     - 0.55
+     - 10.5
+
+A photon up to about 0.1 ns after CLK starts to rise still reads 1, because the latch needs that long to
+commit. The gate is therefore 9.2 to 9.3 ns long at 0.5 V overvoltage and about 9.9 ns at 1.5 V.
+
 Trim procedure
 --------------
 
 The tester holds the cathode 1 V below breakdown, drives TEST to 0.25 V, raises CAL and runs normal gates.
 The first falling CLK edge with CAL high loads 10000, whatever code was loaded before, and each of the next
-five decides one bit from the MSB down. DONE rises after six gates, 3.06 us at the normal period. The tester
-reads CODE and stores it. In use it returns TEST to ground, ramps the cathode to breakdown plus the
+five decides one bit from the MSB down. DONE rises after six gates, 3.06 us at the standard period. The
+tester reads CODE and stores it. In use it returns TEST to ground, ramps the cathode to breakdown plus the
 overvoltage while the SPAD is inhibited, and loads the stored code with LOAD. LOAD may stay high, since it
 loads the same code on every falling CLK edge.
 
-At code c the threshold is VREF + (15.5 - c) LSB plus the offset, so code 10000 is half an LSB below VREF
-before trim. The LSB at the strobe is 3.4 to 4.6 mV at the input over the three corners (comparator block
-bench on the extracted blocks, clean-clone CI run at e3f9fb8). That is more than the 2.5 mV that the
-settled unit current gives, because the DAC's gate line is still settling from the window's opening when
-the strobe comes. The trim works on the LSB at the strobe, so only the quantisation term below grows.
+A higher code draws more current from the anode side of the pair and lowers the trip point. The curve is
+not linear: the DAC's switched-off units still draw current at the strobe while their floating sources
+charge, and that lifts the sinks' common gate line. Within 12 mV of VREF the steps are 0.9 to 7.3 mV,
+and the largest, 10.6 to 14.6 mV, lie between codes 3 and 4 and between 7 and 8. The trim range is
++76 to -41 mV around VREF at tt (trip point from 326 mV at code 0 to 209 mV at code 31), +65 to -34 mV
+at ss_cold and +91 to -53 mV at ff_hot (model, make model-records, doc/records/model_codes.txt).
 
-The residual offset after trim is budgeted as follows, against the ±25 mV of the specification.
+.. image:: trip_code.png
+
+The residual offset after trim is budgeted as follows, against the ±25 mV of the specification, with one
+step of the codes within 12 mV of VREF for the quantisation.
 
 .. list-table::
    :header-rows: 1
 
    * - Term
      - mV
-   * - Quantisation, one LSB, since the search ends on one side of the balance
-     - 4.6
+   * - Quantisation, one step near mid-scale, since the search ends on one side of the balance
+     - 7.3
    * - Drift of the trim step from 27 C to either end of the range, at full correction
      - 5.5
    * - Search error from noise and kickback
@@ -132,7 +198,11 @@ The residual offset after trim is budgeted as follows, against the ±25 mV of th
    * - Bounce at the strobe that differs between the search and use
      - 5
    * - Margin
-     - 4.9
+     - 2.2
+
+The steps between codes 3 and 4 and between 7 and 8 are reached only by offsets beyond -26 mV.
+Over 1,000 offsets drawn from the model's spread (4.3 mV sigma), every trim ended within ±25 mV at -20 C
+and 85 C, the worst at 8.5 mV (model, make model-records at tt).
 
 Supplies and sequencing
 -----------------------
@@ -158,4 +228,165 @@ overvoltage after a ramp of about 0.1 ns.
 Characteristics
 ---------------
 
-The figures are in the README's table of results, each with the run that made it.
+Every figure below comes from the clean-clone run of `.ci/run` at e09b30b on this machine, unless its
+row names another run. "Extracted" means that quench, comparator and trim_dac were simulated from their
+extracted layouts, with level_up, level_down and the trim logic from their netlists. "Block" is a block
+bench on extracted blocks, "model" the Python model.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Characteristic
+     - ss_cold
+     - tt
+     - ff_hot
+     - Unit
+     - Source
+   * - Strobe (CLK rising) to OUT, avalanche 1 ns before the strobe
+     - 1.134
+     - 0.898
+     - 0.806
+     - ns
+     - extracted
+   * - Avalanche gates read 1 at 0.5 V overvoltage, dark gates read 0
+     - 20 and 20
+     - 20 and 20
+     - 20 and 20
+     - of 20
+     - extracted
+   * - Trip point at code 0, 15 and 31
+     - 315.9, 252.8, 215.3
+     - 325.5, 252.8, 211.2
+     - 338.8, 254.0, 202.5
+     - mV
+     - extracted
+   * - The same, from the model
+     - 315.4, 252.3, 215.8
+     - 326.0, 252.3, 208.7
+     - 341.3, 251.5, 197.0
+     - mV
+     - model
+   * - Residual offset after the 27 C trim, -20 and 85 C, 20 mismatch samples
+     -
+     - -6.5 to 6.5
+     -
+     - mV
+     - extracted
+   * - Untrimmed offset at code 10000, -20 and 85 C, 20 mismatch samples
+     -
+     - -16 to 12
+     -
+     - mV
+     - extracted
+   * - Trip point shift for a 300 mV static AVDD step
+     - 0.5
+     - 0.5
+     - 0.5
+     - mV
+     - extracted
+   * - VSS-to-TEST excursion from the counter bank, largest up to the strobe
+     - 70.5
+     - 120.4
+     - 171.0
+     - mV
+     - extracted
+   * - False 1s in 20 dark gates with 100 mV of DVDD bounce
+     - 0
+     - 0
+     - 0
+     - 
+     - extracted
+   * - Highest anode voltage in use
+     - 3.006
+     - 3.308
+     - 3.608
+     - V
+     - extracted
+   * - AVDD plus DVDD power, 10 ns gate every 510 ns
+     -
+     - 65.5
+     -
+     - uW
+     - extracted
+   * - Input-referred noise, estimated from .noise over 1 kHz to 330 MHz
+     - 0.51
+     - 0.53
+     - 0.60
+     - mV rms
+     - block
+   * - Comparator tail at the strobe
+     - 94.2
+     - 133.0
+     - 181.3
+     - uA
+     - block
+   * - Regeneration to 1.3 V for a 1 mV input
+     - 2.17
+     - 1.58
+     - 1.24
+     - ns
+     - block
+   * - Reset settling from AVDD to 1 mV of TEST
+     - 1.47
+     - 1.47
+     - 1.51
+     - ns
+     - block
+   * - Passive quench resistance
+     - 624
+     - 658
+     - 700
+     - kohm
+     - block
+   * - AVDD current with DVDD absent
+     - 7.7
+     - 9.9
+     - 12.6
+     - uA
+     - extracted
+
+The trim logic through the stock OpenROAD flow, timed at a 20 ns period at its slow (1.08 V, 125 C) and
+fast (1.32 V, -40 C) corners with a 5% derate, has no routing violation, 1.30 ns of setup slack on the
+DECISION input and 0.20 ns of hold slack.
+
+Curves
+------
+
+Each PNG below is committed with the command that draws it. `make plots` draws the datasheet's curves from
+doc/records and the values of the last sign-off run in build/, and the layouts from the built GDS.
+
+The trip point over temperature after the 27 C trim, at tt, from the model and from the transistors
+(make model-records, then make plots):
+
+.. image:: trip_temperature.png
+
+The untrimmed and trimmed offsets, the model's 1,000 samples against the sign-off's 20 mismatch runs at
+-20 and 85 C (make model-records and make test, then make plots):
+
+.. image:: offsets.png
+
+Strobe to OUT at each corner (make test, then make plots):
+
+.. image:: strobe_delay.png
+
+One gate with an avalanche 4 ns after RST and one dark gate, at tt (the function bench, then make plots):
+
+.. image:: function_tt.png
+
+The three drawn blocks (make layout-plots):
+
+.. image:: layout_quench.png
+.. image:: layout_comparator.png
+.. image:: layout_trim_dac.png
+
+Model
+-----
+
+The Python model (model/isalt_model.py) gives the trip point at every code from block figures at the
+corner: the pair's transconductance and tail current, the currents that the DAC and the pedestal draw
+over the comparator's integration time, the anode error left by the reset switch and the kick left on
+VREF. At code 15 and tt, VREF sits 1.7 mV high at the strobe, the anode 8.9 mV below TEST, and the
+sinks draw 2.2 uA more from the anode side than the pedestal does, where the design point would draw
+0.3 uA less. These add to +2.3 mV. The model also carries the dark-count probability of a gate,
+1 - exp(-DCR x gate length): a SPAD with 20 kHz of dark counts reads one false 1 in 5,000 gates of 10 ns.
+

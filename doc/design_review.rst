@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any design work by reviewers who had no part in it. They worked concrete cases
 through it and reported eleven faults, each with its failing case, and the plan was fixed before the first
 cut. A second reading of the plan added three cases on bounce and on the trip measurement (rows 12 to 14),
-and the cost of the first cut's sign-off is row 15. The table keeps each finding with the fix as it is built
+and the cost of the first cut's sign-off is row 15. Rows 16 to 19 came with the drawn core, and rows 20
+to 25 with the model, the trim logic's benches and its flow. The table keeps each finding with the fix as it is built
 and the run that covers it. Runs are named as
 bench and corner; "every corner" means tt, ss_cold and ff_hot in the sign-off run.
 
@@ -30,7 +31,7 @@ bench and corner; "every corner" means tt, ss_cold and ff_hot in the sign-off ru
      - Pair at about 0.4 V overdrive, LSB 2.5 mV settled and 3.4 to 4.6 mV at the strobe (row 16), full
        scale 31% of a side at every corner with the 100-unit tail (e3f9fb8). The single-sided DAC with a
        15.5 LSB pedestal stays.
-     - trim_dac bench's fullscale_pct at every corner; model bench at codes 0, 15 and 31 is not built yet
+     - trim_dac bench's fullscale_pct at every corner; model bench at codes 0, 15 and 31 (row 20)
    * - 3
      - A cathode step inside a run couples about 0.8 V into the anode, above 3.63 V while inhibited or as a
        false avalanche in a gate.
@@ -90,7 +91,9 @@ bench and corner; "every corner" means tt, ss_cold and ff_hot in the sign-off ru
      - The first falling CLK edge with CAL high loads 10000 whatever the code was, and the budget counts one
        LSB of quantisation.
      - every trim run on transistors loads 01111 first and fails unless the code after the first gate is
-       10000 (function, gates, delay, trim, supply and bounce benches); the logic bench is not built yet
+       10000 (function, gates, delay, trim, supply and bounce benches); sar_bench loads another code
+       before each of its 396 searches and checks the exact end code, and catches the planted
+       search_lsb_skipped
    * - 12
      - Bounce at the strobe is absorbed into the code during the search. If the counter load restarts at
        every RST edge, the trip measurement sees the same bounce and the residual hides it.
@@ -172,6 +175,59 @@ bench and corner; "every corner" means tt, ss_cold and ff_hot in the sign-off ru
        (doc/crossings.rst). Two block budgets miss there by 2 to 3%: the quench's ANODE load at
        fs_avdd_high (40.8 fF) and level_up's delay at ss_hot_low (0.62 ns). Both are on signoff/pending.
      - make crossings (doc/records/crossings.txt)
+
+   * - 20
+     - The model's first cut, with the settled DAC unit and the plan's 250 uS, put the trip point at code 0
+       at 288.8 mV against 325.3 mV on the transistors at tt, far outside ±10 mV. At the strobe the
+       switched-off units still draw current, the pedestal's current depends on the code through VBN,
+       the level shifters' edges leave the anode 8 to 9.5 mV below TEST instead of 3.9 mV above it, and
+       the pair's transconductance is 264 uS.
+     - Blocks model_agreement
+     - The model takes every term from block runs of the core with its level shifters at the corner: gm and
+       tail from two ac runs, and for each code the sink currents, the anode error and the VREF kick over
+       the integration time, with the run at the model's own trip point (design notes). The model meets
+       the row at -2.5, -0.5 and -5.5 mV at tt, ss_cold and ff_hot, and the planted pair fault fails it by
+       -88 to -145 mV.
+     - model bench at every corner; fault pair_width_doubled
+   * - 21
+     - The trim curve is not linear. Within 12 mV of VREF its steps are 0.9 to 7.3 mV against the 2.5 mV
+       of the plan, so one step of quantisation leaves 2.2 mV of the residual budget's margin.
+     - Degrades margin
+     - None yet. The 1,000 offsets that the model draws from its 4.3 mV spread all trim to within 8.5 mV,
+       and the transistors' 20 mismatch runs to within 6.5 mV. The datasheet gives the curve and the budget.
+     - make model-records (doc/records/model_codes.txt and model_temperature.txt); trim bench
+   * - 22
+     - The datasheet said that an avalanche anywhere from 0 to 10 ns reads 1. At 0.5 V overvoltage a photon
+       before 0.85 ns (1.0 ns at ss_cold) finds the anode still above the overvoltage, and one up to
+       10.1 to 10.2 ns still reads 1. The gates bench's first avalanche, at 1.0 ns, reads 1 at ss_cold with
+       no margin (0.95 ns reads 0).
+     - Datasheet error, thin bench margin
+     - The datasheet gives the measured window at each corner and both overvoltages. The gates bench keeps
+       its avalanche at 1.0 ns, which lies inside the window at every corner.
+     - make window (doc/records/window.txt); gates bench at every corner
+   * - 23
+     - The stock flow's reference constraints after global routing drop the clock's waveform, so the
+       falling edge moves from 5 to 10 ns and the flow's own report shows -0.95 ns on CODE.
+     - False miss
+     - flow/post_grt.tcl reads the constraints again after global routing. The final timing run reads
+       6_final.odb at both corners with the 5% derate.
+     - sar_flow bench
+   * - 24
+     - The model's block runs sit at its own trip point, so a fault in the pair moves the model too, by
+       about a third of what it moves the transistors. A fault that moves the transistors by less than
+       about 15 mV could hide in the ±10 mV.
+     - Weakens a check
+     - None. The planted fault (one pair device at twice its width) moves the transistors by 100 to
+       173 mV and the model by 27 to 43 mV (model bench on a patched copy, every corner).
+     - fault pair_width_doubled
+   * - 25
+     - With the model bench, its fault and the flow, the sign-off grows by about 32 CPU minutes, and the
+       fault's three searches of up to 17 rounds each ran after the rest, with five cores idle for nine
+       minutes.
+     - Budget
+     - The model bench runs its three searches side by side, each in its own ngspice runs, to 2 mV, so the
+       fault costs its wall time once.
+     - the CI run time in the README
 
 Review of the verification plan
 -------------------------------

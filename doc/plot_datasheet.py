@@ -61,21 +61,35 @@ def sign_off_values(path, row):
     return values
 
 
+TEMPERATURE_NAME = re.compile(r"^(model|transistor)_code(\d+)_residual_(m?)([0-9.]+)c_mv$")
+
+
+def residual_points(figures, source):
+    """{code: [(temperature, residual)]} of the model's lines or the transistor points, coldest first."""
+    points = {}
+    for name, value in figures.items():
+        match = TEMPERATURE_NAME.match(name)
+        if match and match.group(1) == source:
+            sign = -1 if match.group(3) else 1
+            points.setdefault(int(match.group(2)), []).append((sign * float(match.group(4)), value))
+    return {code: sorted(line) for code, line in points.items()}
+
+
 def trip_temperature(text, target):
     figures = record_figures(text)
-    line = sorted((float(name.split("_")[2][:-1]), value) for name, value in figures.items()
-                  if name.startswith("model_residual_"))
-    points = sorted((float(name.split("_")[2][:-1]), value) for name, value in figures.items()
-                    if name.startswith("transistor_residual_"))
-    if len(line) < 2 or not points:
-        raise PlotError("the temperature record lacks the model line or the transistor points")
+    lines = residual_points(figures, "model")
+    points = residual_points(figures, "transistor")
+    if not lines or any(len(line) < 2 for line in lines.values()) or not points:
+        raise PlotError("the temperature record lacks the model's lines or the transistor points")
     figure, axis = plt.subplots(figsize=(5, 3.2), dpi=80)
-    axis.plot([t for t, _ in line], [0.25e3 + v for _, v in line], "-", label="model")
-    axis.plot([t for t, _ in points], [0.25e3 + v for _, v in points], "o", label="transistors")
+    for code, line in sorted(lines.items()):
+        axis.plot([t for t, _ in line], [250 + v for _, v in line], "-", label=f"model, code {code}")
+    for code, line in sorted(points.items()):
+        axis.plot([t for t, _ in line], [250 + v for _, v in line], "o", label=f"transistors, code {code}")
     axis.axhspan(225, 275, color="0.9", zorder=0, label="limit")
     axis.set_xlabel("temperature (C)")
     axis.set_ylabel("trip point (mV)")
-    axis.set_title(f"tt, trimmed at 27 C (code {require(figures, 'code'):.0f})")
+    axis.set_title("tt, trimmed at 27 C")
     axis.legend(fontsize=8)
     figure.tight_layout()
     figure.savefig(target)
@@ -104,6 +118,30 @@ def offsets(text, values_path, target):
     figure.savefig(target)
 
 
+def corner_sections(text):
+    """{corner: section text} of a record, from its '## corner' lines."""
+    parts = re.split(r"^## (\w+)\s*$", text, flags=re.M)
+    return {parts[index]: parts[index + 1] for index in range(1, len(parts), 2)}
+
+
+def trip_code(text, target):
+    sections = corner_sections(text)
+    if not sections:
+        raise PlotError("the codes record has no corner sections")
+    figure, axis = plt.subplots(figsize=(5, 3.2), dpi=80)
+    for corner, section in sections.items():
+        figures = record_figures(section)
+        trips = [require(figures, f"trip{code}_mv") for code in range(32)]
+        axis.plot(range(32), trips, ".-", label=corner)
+    axis.axhline(250, color="0.6", linewidth=0.8)
+    axis.set_xlabel("trim code")
+    axis.set_ylabel("trip point (mV)")
+    axis.set_title("model, from block runs")
+    axis.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(target)
+
+
 def strobe_delay(values_path, target):
     delays = sign_off_values(values_path, "strobe_delay")
     order = {"ss_cold": 0, "tt": 1, "ff_hot": 2}
@@ -126,6 +164,7 @@ def main(arguments):
     try:
         if not values_path.is_file():
             raise PlotError(f"no values file {values_path}; run the sign-off first")
+        trip_code((RECORDS / "model_codes.txt").read_text(), ROOT / "doc" / "trip_code.png")
         text = (RECORDS / "model_temperature.txt").read_text()
         trip_temperature(text, ROOT / "doc" / "trip_temperature.png")
         offsets(text, values_path, ROOT / "doc" / "offsets.png")

@@ -171,19 +171,30 @@ def offset_samples(sigma, count, seed):
 
 # supply
 
-def supply_coupling(trip_low, trip_high, step, full_step=0.3):
-    """Trip movement for a full AVDD step, from trip points at two AVDD levels step apart."""
-    return (trip_high - trip_low) * full_step / step
+def scaled(p, factor):
+    """Parameters with the bias current scaled: sinks and tail follow it, and the square-law pair's gm its
+    root. The anode error and the VREF kick stay."""
+    strobe = {code: dataclasses.replace(figures, sink_a=figures.sink_a * factor, sink_b=figures.sink_b * factor)
+              for code, figures in p.strobe.items()}
+    return Parameters(p.pair_gm * math.sqrt(factor), p.tail_current * factor, strobe, p.vref)
+
+
+def supply_coupling(code, p, bias_slope, step):
+    """Trip movement at a code for an AVDD step, from the bias branch's supply slope (per V)."""
+    return trip_point(code, scaled(p, 1 + bias_slope * step)) - trip_point(code, p)
 
 
 # noise
 
-def input_noise(p, temperature, bandwidth, anode_capacitance, gamma=2 / 3):
-    """Input-referred rms noise: the pair's channel noise over the bandwidth and the anode's kT/C."""
+def input_noise(p, temperature, bandwidth, anode_capacitance, reference_capacitance, sink_gm, gamma=2 / 3):
+    """Input-referred rms noise: channel noise of the pair and of the sinks over the bandwidth, and kT/C of
+    the anode and of VREF's filter. Flicker noise is left out."""
     kelvin = temperature + CELSIUS
-    pair = 2 * 4 * BOLTZMANN * kelvin * gamma / p.pair_gm * bandwidth
-    anode = BOLTZMANN * kelvin / anode_capacitance
-    return math.sqrt(pair + anode)
+    channel = 4 * BOLTZMANN * kelvin * gamma * bandwidth
+    pair = channel * 2 / p.pair_gm
+    sinks = channel * sink_gm / p.pair_gm ** 2
+    sampled = BOLTZMANN * kelvin * (1 / anode_capacitance + 1 / reference_capacitance)
+    return math.sqrt(pair + sinks + sampled)
 
 
 # dark counts

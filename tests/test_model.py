@@ -169,3 +169,42 @@ def test_histogram_counts_values_in_1_mv_bins_from_the_least_up():
     values = [0.0031, -0.0004, 0.0035, -0.0021, 0.0030]
     assert bench.histogram(values) == "-3:1 -1:1 3:3"
     assert bench.histogram(list(reversed(values))) == "-3:1 -1:1 3:3"
+
+
+def test_temperature_names_keep_their_sign():
+    assert bench.temperature_name(-20) == "m20c"
+    assert bench.temperature_name(85) == "85c"
+    assert bench.temperature_name(0) == "0c"
+
+
+# supply and noise
+
+def test_a_scaled_bias_moves_the_trip_by_the_root_of_its_factor():
+    p = strobe_parameters()
+    vd = 0.25 - model.trip_point(31, p)
+    shift = model.supply_coupling(31, p, bias_slope=0.4, step=0.3)
+    assert shift == pytest.approx(-vd * (math.sqrt(1.12) - 1), rel=1e-3)
+    assert model.supply_coupling(31, p, bias_slope=0.4, step=-0.3) == pytest.approx(-vd * (math.sqrt(0.88) - 1),
+                                                                                    rel=1e-3)
+    assert model.supply_coupling(0, p, bias_slope=0.4, step=0.3) > 0
+
+
+def test_input_noise_of_the_pair_alone_and_with_kt_over_c():
+    p = strobe_parameters()
+    pair_only = model.input_noise(p, 27, 330e6, 1.0, 1.0, 0.0)
+    assert pair_only == pytest.approx(math.sqrt(4 * 1.380649e-23 * 300.15 * 2 / 3 * 330e6 * 2 / 250e-6), rel=1e-6)
+    assert pair_only == pytest.approx(171e-6, rel=0.01)
+    sampled = model.input_noise(p, 27, 0.0, 400e-15, 1e9, 0.0)
+    assert sampled == pytest.approx(math.sqrt(1.380649e-23 * 300.15 / 400e-15), rel=1e-6)
+    assert model.input_noise(p, 27, 330e6, 1.0, 1.0, 250e-6) == pytest.approx(pair_only * math.sqrt(1.5), rel=1e-6)
+
+
+def test_supply_step_stays_in_the_range():
+    assert bench.supply_step(3.0) == pytest.approx(0.3)
+    assert bench.supply_step(3.3) == pytest.approx(0.3)
+    assert bench.supply_step(3.6) == pytest.approx(-0.3)
+
+
+def test_anode_capacitance_at_the_trim_bias():
+    assert bench.anode_capacitance() == pytest.approx(1.465e-12 / math.sqrt(1 + 17.94 / 0.99) + 56e-15)
+    assert 380e-15 < bench.anode_capacitance() < 400e-15

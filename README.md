@@ -147,6 +147,30 @@ junction, adds 0.179 fF/um, or 43 fF: 323 fF in all, scaling as (1 + V/0.99)^-0.
 current (Vk - Va - 18.94 V) / 300 ohm from cathode to anode, which stops once it falls below the 100 uA
 latching current, so the anode ends 30 mV short of the overvoltage after a ramp of about 0.1 ns.
 
+## Model
+
+model/isalt_model.py carries the threshold, its trim, supply coupling, noise and the dark-count
+probability as short functions. The comparator decides on the balance of the drain currents over its
+integration time, from the release of the latch's reset until the outputs reach about 0.5 V, so the trip
+point at code c is
+
+    trip(c) = VREF + VREF kick - anode error - vd(I_A(c) - I_B(c))
+
+where I_A and I_B are the currents that the DAC and the pedestal draw from the pair's drains, vd is the
+input difference at which a square-law pair with transconductance gm and tail current I_tail carries that
+difference, the anode error is what the reset switch's injection leaves on the anode against TEST, and the
+VREF kick is what the window's opening leaves on VREF. The model bench (benches/model.py, a command bench
+on the model_agreement row) takes every one of these from block runs of the analog core at the same corner
+(benches/model_core.spice: quench, comparator, trim_dac and the level shifters with the SPAD's junction,
+without the board and the logic): gm and I_tail from two ac runs at the track state, and the rest from one
+gate at each code. It never uses a trip point, so a fault in the pair shows up as a disagreement. Each
+code's gate runs at the model's own trip point, found in three secant steps, because the drain currents
+over the integration time move with the input difference. The bench then measures the macro's trip
+points at codes 0, 15 and 31 by bisection, starting from the model's, and prints the worst difference.
+
+The dark-count probability of a gate is 1 - exp(-DCR x gate length): a SPAD with 20 kHz of dark counts
+gives one count in 5,000 gates of 10 ns.
+
 ## Commands
 
 Two commands do all the set-up on a fresh machine of this kind:
