@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Isalt benches that trim at 27 C first; run by the sign-off tool once per corner and sample."""
 import os
-import resource
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
@@ -9,6 +8,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from gated import (BREAKDOWN, MIDSCALE, THRESHOLD, BenchError, Gate, Sequence, Simulator,  # noqa: E402
                    logic_level, peak_bounce, require, trim, trip_levels, wrong_bits, worst_shift)
 from window import OVERVOLTAGES, detection_window  # noqa: E402
+from cpu_time import print_children_time  # noqa: E402
 
 # expected LSB at the input, which centres the untrimmed search
 LSB = 0.0025
@@ -207,8 +207,7 @@ def main(arguments):
     try:
         return run_bench(arguments[0])
     finally:
-        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-        print(f"cpu: {usage.ru_utime + usage.ru_stime:.1f} s of simulation", flush=True)
+        print_children_time()
 
 
 def run_bench(name):

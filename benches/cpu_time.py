@@ -1,12 +1,19 @@
 #!/usr/bin/env python3
 """CPU time of each bench in a sign-off run folder, from the logs that the benches write."""
 import re
+import resource
 import sys
 from pathlib import Path
 
 # command benches print their children's CPU time, plain decks ngspice's analysis time
 COMMAND_CPU = re.compile(r"^cpu: ([0-9.]+) s of simulation$", re.M)
 DECK_CPU = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)$", re.M)
+
+
+def print_children_time():
+    """The line that a command bench ends with, read back by run_seconds."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu: {usage.ru_utime + usage.ru_stime:.1f} s of simulation", flush=True)
 
 
 class ReportError(Exception):

@@ -3,7 +3,6 @@
 import math
 import os
 import re
-import resource
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -14,6 +13,7 @@ sys.path.insert(0, str(BENCHES))
 sys.path.insert(0, str(BENCHES.parent / "model"))
 
 import isalt_model as model  # noqa: E402
+from cpu_time import print_children_time  # noqa: E402
 from gated import (BREAKDOWN, BenchError, Simulator, check_log, header_at, trim, trip_levels,  # noqa: E402
                    worst_shift)
 
@@ -437,8 +437,7 @@ def main(arguments):
         print(f"model: {error}", file=sys.stderr)
         return 1
     finally:
-        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-        print(f"cpu: {usage.ru_utime + usage.ru_stime:.1f} s of simulation", flush=True)
+        print_children_time()
     return 0
 
 

@@ -3,7 +3,6 @@
 import math
 import os
 import re
-import resource
 import shutil
 import subprocess
 import sys
@@ -11,6 +10,10 @@ import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+from cpu_time import print_children_time  # noqa: E402
+
 CONFIG = ROOT / "flow" / "config.mk"
 STA_SCRIPT = ROOT / "flow" / "final_sta.tcl"
 DEFAULT_FLOW_HOME = "/opt/orfs/flow"
@@ -156,8 +159,7 @@ def main():
         print(f"sar_flow: {error}", file=sys.stderr)
         return 1
     finally:
-        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-        print(f"cpu: {usage.ru_utime + usage.ru_stime:.1f} s of simulation", flush=True)
+        print_children_time()
         print(f"wall: {time.monotonic() - start:.1f} s", flush=True)
 
     for check in ("setup", "hold"):

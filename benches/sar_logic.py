@@ -2,15 +2,16 @@
 """Icarus benches of the trim search, run by the sign-off tool once with no corner."""
 import os
 import re
-import resource
 import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "benches"))
 
 import isalt_model  # noqa: E402
+from cpu_time import print_children_time  # noqa: E402
 
 CODES = 32
 THRESHOLD_UV = 250000
@@ -184,8 +185,7 @@ def main(arguments):
         print(f"sar_logic {arguments[0]}: {error}", file=sys.stderr)
         return 1
     finally:
-        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-        print(f"cpu: {usage.ru_utime + usage.ru_stime:.1f} s of simulation", flush=True)
+        print_children_time()
     return 0
 
 

@@ -131,7 +131,7 @@ A photon that arrives before the reset switch has pulled the anode below the ove
 still under breakdown and cannot read 1, and one that arrives too close to the strobe cannot lift the
 anode above the threshold before the latch decides. The window below is the earliest and the latest
 arrival after RST rises that reads 1, measured on the macro after a 27 C trim, to 0.05 ns (`make window`,
-doc/records/window.txt, extracted core, run on the design of e09b30b).
+doc/records/window.txt, extracted core, run on the design of e09b30b, 18 CPU minutes).
 
 .. list-table::
    :header-rows: 1
@@ -201,8 +201,9 @@ step of the codes within 12 mV of VREF for the quantisation.
      - 2.2
 
 The steps between codes 3 and 4 and between 7 and 8 are reached only by offsets beyond -26 mV.
-Over 1,000 offsets drawn from the model's spread (4.3 mV sigma), every trim ended within ±25 mV at -20 C
-and 85 C, the worst at 8.5 mV (model, make model-records at tt).
+Over 1,000 offsets drawn from the model's spread (4.3 mV sigma, against 5.2 to 5.9 mV over the sign-off's
+20 mismatch runs), every trim ended within ±25 mV at -20 C and 85 C, the worst at 8.5 mV (model, make
+model-records at tt, doc/records/model_temperature.txt).
 
 Supplies and sequencing
 -----------------------
@@ -228,7 +229,7 @@ overvoltage after a ramp of about 0.1 ns.
 Characteristics
 ---------------
 
-Every figure below comes from the clean-clone run of `.ci/run` at e09b30b on this machine, unless its
+Every figure below comes from the clean-clone run of `.ci/run` at 5fbc6da on this machine, unless its
 row names another run. "Extracted" means that quench, comparator and trim_dac were simulated from their
 extracted layouts, with level_up, level_down and the trim logic from their netlists. "Block" is a block
 bench on extracted blocks, "model" the Python model.
@@ -254,16 +255,22 @@ bench on extracted blocks, "model" the Python model.
      - 20 and 20
      - of 20
      - extracted
-   * - Trip point at code 0, 15 and 31
-     - 315.9, 252.8, 215.3
-     - 325.5, 252.8, 211.2
-     - 338.8, 254.0, 202.5
+   * - Trip point at code 0, 15 and 31, searched to 2 mV
+     - 316.4, 253.3, 214.8
+     - 325.0, 251.3, 209.7
+     - 338.3, 250.5, 200.0
      - mV
      - extracted
    * - The same, from the model
      - 315.4, 252.3, 215.8
      - 326.0, 252.3, 208.7
      - 341.3, 251.5, 197.0
+     - mV
+     - model
+   * - Trip point shift for a 300 mV static AVDD step (downward at ff_hot), at code 15
+     - -0.56
+     - -0.48
+     - 0.51
      - mV
      - model
    * - Residual offset after the 27 C trim, -20 and 85 C, 20 mismatch samples
@@ -314,6 +321,12 @@ bench on extracted blocks, "model" the Python model.
      - 0.60
      - mV rms
      - block
+   * - The same without flicker noise, pair and sink channel noise with kT/C of the anode and of VREF
+     - 0.24
+     - 0.26
+     - 0.29
+     - mV rms
+     - model
    * - Comparator tail at the strobe
      - 94.2
      - 133.0
@@ -352,24 +365,27 @@ DECISION input and 0.20 ns of hold slack.
 Curves
 ------
 
-Each PNG below is committed with the command that draws it. `make plots` draws the datasheet's curves from
-doc/records and the values of the last sign-off run in build/, and the layouts from the built GDS.
+`make plots` draws these curves with doc/plot_datasheet.py and doc/plot_function.py, from doc/records and
+the values and waveforms of a sign-off run. The ones committed here were drawn from the records below and
+from the clean-clone run at 5fbc6da.
 
-The trip point over temperature after the 27 C trim, at tt, from the model and from the transistors
-(make model-records, then make plots):
+The trip point over temperature after the 27 C trim, at tt (make model-records, run on the design of
+5fbc6da). The transistors' search ended on code 17 and the model's on code 15, because the trip point at
+code 16 lies within 2 mV of the threshold. At code 17 the model lies within 0.5 mV of the transistors at
+-20, 27 and 85 C.
 
 .. image:: trip_temperature.png
 
 The untrimmed and trimmed offsets, the model's 1,000 samples against the sign-off's 20 mismatch runs at
--20 and 85 C (make model-records and make test, then make plots):
+-20 and 85 C:
 
 .. image:: offsets.png
 
-Strobe to OUT at each corner (make test, then make plots):
+Strobe to OUT at each corner:
 
 .. image:: strobe_delay.png
 
-One gate with an avalanche 4 ns after RST and one dark gate, at tt (the function bench, then make plots):
+One gate with an avalanche 4 ns after RST and one dark gate, at tt, from the function bench:
 
 .. image:: function_tt.png
 

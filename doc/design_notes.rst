@@ -104,6 +104,12 @@ Time steps that ngspice gave up on
    when run again with gear. Its cause is not found yet. In the clean-clone run at 52ac7b6 no deck of the
    command benches stopped.
 
+Gate waveforms drawn at the wrong time
+   doc/function_tt.png was drawn with the first gate at 40 ns after the decks had moved it to 30 ns, so
+   its "RST rising" was the strobe, and it still said schematic. doc/plot_function.py now takes the
+   decks' timing from benches/gated.py, and the plot was drawn again from the function bench of the
+   clean-clone run at 5fbc6da.
+
 Machine's default kit in make
    The shell on this machine sets PDK to another kit. xschem then wrote every device as "IS MISSING" and
    exited with an error, while the broken netlist stayed behind as up to date. The Makefile overrides PDK,

@@ -186,8 +186,8 @@ bench and corner; "every corner" means tt, ss_cold and ff_hot in the sign-off ru
      - The model takes every term from block runs of the core with its level shifters at the corner: gm and
        tail from two ac runs, and for each code the sink currents, the anode error and the VREF kick over
        the integration time, with the run at the model's own trip point (design notes). The model meets
-       the row at -2.5, -0.5 and -5.5 mV at tt, ss_cold and ff_hot, and the planted pair fault fails it by
-       -88 to -145 mV.
+       the row at 1, -1 and 3 mV at tt, ss_cold and ff_hot (clean-clone run at 5fbc6da, 2 mV search
+       step), and the planted pair fault fails it by -87 to -141 mV.
      - model bench at every corner; fault pair_width_doubled
    * - 21
      - The trim curve is not linear. Within 12 mV of VREF its steps are 0.9 to 7.3 mV against the 2.5 mV
@@ -226,7 +226,9 @@ bench and corner; "every corner" means tt, ss_cold and ff_hot in the sign-off ru
        minutes.
      - Budget
      - The model bench runs its three searches side by side, each in its own ngspice runs, to 2 mV, so the
-       fault costs its wall time once.
+       fault costs its wall time once (232 s against 560 s). The run at 5fbc6da still took 213.5 CPU
+       minutes against the 200 allowed, on a day when the same decks took 15% more than in the run before
+       (196.0 at e09b30b). Not mended here.
      - the CI run time in the README
 
 Review of the verification plan

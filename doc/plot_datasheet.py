@@ -101,15 +101,16 @@ def offsets(text, values_path, target):
         raise PlotError("the temperature record lacks its histograms")
     trim = {name: sign_off_values(values_path, name) for name in ("untrimmed_offset", "residual_offset")}
     figure, axes = plt.subplots(1, 2, figsize=(8, 3.2), dpi=80)
-    for axis, (name, row, title) in zip(axes, [("untrimmed_mv", "untrimmed_offset", "untrimmed, code 10000"),
-                                               ("residual_mv", "residual_offset", "after the 27 C trim")]):
+    panels = [("untrimmed_mv", "untrimmed_offset", "untrimmed, code 10000", "model at 27 C"),
+              ("residual_mv", "residual_offset", "after the 27 C trim", "model, worse of -20 and 85 C")]
+    for axis, (name, row, title, model_label) in zip(axes, panels):
         bins = histograms[name]
         total = sum(count for _, count in bins)
         axis.bar([lower + 0.5 for lower, _ in bins], [count / total for _, count in bins], width=1.0,
-                 color="0.7", label=f"model, {total} samples")
+                 color="0.7", label=f"{model_label}, {total} samples")
         samples = [value for _, _, _, value in trim[row]]
         axis.plot(samples, [0.002] * len(samples), "|", color="C3", markersize=14,
-                  label=f"transistors, {len(samples)} runs")
+                  label=f"transistors at -20 and 85 C, {len(samples)} runs")
         axis.set_xlabel("trip point less 0.25 V (mV)")
         axis.set_title(title)
         axis.legend(fontsize=8)

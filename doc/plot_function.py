@@ -10,8 +10,13 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-GATE_START = 40e-9
-PERIOD = 510e-9
+sys.path.insert(0, str(ROOT / "benches"))
+
+from gated import FIRST_GATE, PERIOD as PERIOD_NS  # noqa: E402
+
+# the function bench's deck timing, in s
+GATE_START = FIRST_GATE * 1e-9
+PERIOD = PERIOD_NS * 1e-9
 
 
 def main(arguments):
@@ -44,7 +49,7 @@ def main(arguments):
     axes[1][0].set_ylabel("V")
     axes[0][0].legend(loc="upper right", fontsize=8)
     axes[1][0].legend(loc="upper left", fontsize=8)
-    figure.suptitle("Isalt at tt, 0.5 V overvoltage, schematic (function bench)", fontsize=10)
+    figure.suptitle("Isalt at tt, 0.5 V overvoltage, extracted core (function bench)", fontsize=10)
     figure.tight_layout()
     figure.savefig(target)
     print(f"wrote {target}")

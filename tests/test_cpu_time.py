@@ -59,3 +59,10 @@ def test_missing_or_empty_folder_fails(tmp_path):
     with pytest.raises(ReportError):
         cpu_time.bench_seconds(tmp_path)
     assert cpu_time.main([str(tmp_path)]) == 1
+
+
+def test_the_line_a_command_bench_prints_is_read_back(tmp_path, capsys):
+    cpu_time.print_children_time()
+    write_run(tmp_path, "model", "tt", "command.log", capsys.readouterr().out)
+    runs, seconds = cpu_time.bench_seconds(tmp_path)["model"]
+    assert runs == 1 and seconds >= 0.0

@@ -48,17 +48,21 @@ finding is in [doc/design_review.rst](doc/design_review.rst).
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` at commit e3f9fb8 on this machine (8 cores).
+Every figure below comes from one clean-clone run of `.ci/run` at commit 5fbc6da on this machine (8 cores),
+which ended with SIGNOFF PASS on signoff/isalt.toml and on the three drawn blocks' configurations.
 Quench, comparator and trim_dac were simulated from their extracted layouts in every bench, level_up,
-level_down and the trim logic from their netlists, and the wires between blocks from estimated loads. No
-figure comes from the model, which is not built. The table is spec/table.md of that run's
+level_down and the trim logic from their netlists, and the wires between blocks from estimated loads. The
+model row compares the Python model, whose parameters come from block runs at the same corner, with the
+macro's trip points at codes 0, 15 and 31. The table is spec/table.md of that run's
 `signoff run signoff/isalt.toml`, as signoff wrote it. signoff says "met" where every block of the bench was
-extracted (the block benches of the drawn blocks and the noise deck) and "met on the schematic" where any
-block was not, which is every macro bench, since the level shifters and the logic are not drawn. "Worst" is
-the figure nearest its limit, "Where" the corner, temperature and sample that gave it. Rows that are not
-measured are on signoff/pending. The same run signed off the three drawn blocks (SIGNOFF PASS for
-signoff/quench.toml, comparator.toml and trim_dac.toml: KLayout DRC clean, LVS matched, the planted
-faults caught).
+extracted or no SPICE corner applies (the block benches of the drawn blocks, the noise deck and the trim
+logic's benches and flow) and "met on the schematic" where any block was not, which is every macro bench,
+since the level shifters and the logic are not drawn. "Worst" is the figure nearest its limit, "Where" the
+corner, temperature and sample that gave it. The same run caught the four planted faults: the pair device
+at twice its width (model row, -87 to -141 mV), the search that skips its LSB decision (215 failures of
+the logic bench), the strong passive quench and the DAC contact that is not drawn. A clean-clone run at
+e09b30b, before the model bench's searches ran side by side, gave the same table but for the model row
+(-2.5, -0.5 and -5.5 mV at tt, ss_cold and ff_hot, with a 1 mV search step).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -75,13 +79,13 @@ faults caught).
 | Trip point movement for a 300 mV AVDD step | at most 15 | 0.5 | mV | tt | 0.5 | 0.5 | met on the schematic |
 | False 1s in 20 dark gates with a 100 mV, 100 MHz square wave on DVDD | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | AVDD plus DVDD power, 10 ns gate every 510 ns | at most 200 | 65.468 | uW | tt | 65.468 | 65.468 | met on the schematic |
-| Model trip point minus transistor trip point | at least -10, at most 10 |  | mV |  |  |  | not measured |
+| Model trip point minus transistor trip point | at least -10, at most 10 | 3 | mV | ff_hot | -1 | 3 | met on the schematic |
 | Input-referred noise, estimated from .noise | at most 1000 | 597.76 | uV | ff_hot | 512.37 | 597.76 | met (stretch) |
-| Self-checking bench failures of the trim search | at most 0 |  |  |  |  |  | not measured |
-| Outputs unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
-| Routing and DRC violations of the stock flow | at most 0 |  |  |  |  |  | not measured |
-| Worst setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Self-checking bench failures of the trim search | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Routing and DRC violations of the stock flow | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Worst setup slack, slow and fast corners, 5% derate | at least 0 | 1.2996 | ns | tt | 1.2996 | 1.2996 | met |
+| Worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.1977 | ns | tt | 0.1977 | 0.1977 | met |
 | Largest VSS-to-TEST excursion from the counter bank up to the strobe, over the 20 gates | at least 50 | 70.534 | mV | ss_cold | 70.534 | 170.99 | met on the schematic |
 | Current into TEST while AVDD is up and DVDD absent, either order | at most 1 | 0.000115 | uA | ff_hot | 1.1441e-06 | 0.000115 | met on the schematic |
 | AVDD current while DVDD is absent, either order | at most 20 | 12.573 | uA | ff_hot | 7.7451 | 12.573 | met on the schematic |
@@ -203,7 +207,8 @@ Longer runs outside CI, each recording its result in doc/records/, a failure too
 - `make crossings` runs each block's bench at eight crossings of process, supplies and temperature and the
   function bench at one of them (doc/crossings.rst).
 - `make layout-plots` draws doc/layout_quench.png, doc/layout_comparator.png and doc/layout_trim_dac.png
-  from the built layouts.
+  from the built layouts, and `make plots` also the datasheet's curves from doc/records and the last
+  sign-off run.
 
 ## Repository
 
@@ -222,36 +227,41 @@ Longer runs outside CI, each recording its result in doc/records/, a failure too
 
 ## Run time
 
-The clean-clone run of `.ci/run` at commit e3f9fb8 took 1,133 s of wall time for `make test` (about
-19 minutes for the whole script) and 139.6 CPU minutes (138.2 user and 1.4 system, from the `times` line of
-its log), with the drawn blocks' extraction, DRC, LVS and both planted faults in it. That meets the
-30 minutes on 8 cores and the 175 CPU minutes allowed once the core is drawn; on a machine with 2 cores it
-would take about 70 minutes. The CPU time of each bench below is what `make signoff` printed after that run
-(benches/cpu_time.py: a command bench's ngspice children, a plain deck's analysis time). In that run the
-comparator and quench block benches printed only their last analysis's time, because ngspice's `reset`
-clears it, so their figures read low; they now print it before every reset. A second clean-clone run at
-9a52b1b, with that change, gave the same results table, 1,094 s of wall time for `make test` and 136.8 CPU
-minutes, with 1.0 and 0.3 CPU minutes for the comparator and quench benches. A third at e3a9707, after a
-refactor of the comparator bench's trip searches that prints the same figures, gave the same table again,
-1,263 s and 159.3 CPU minutes (trim 80.0 of them): the same decks, on a slower day of this machine, so the
-175 CPU minutes have about 15 minutes of margin. The configurations of the three drawn blocks took under a minute each.
-The previous clean-clone run at 52ac7b6, with every block from its schematic, took 139 CPU minutes, so
-the extracted netlists with merged fingers cost about the same as the schematics.
+The clean-clone run of `.ci/run` at commit 5fbc6da took 1,765 s of wall time for `make test` (29.8
+minutes for the whole script) and 213.5 CPU minutes (211.1 user and 2.4 system, from the `times` line of
+its log), with the drawn blocks' extraction, DRC, LVS, the model bench, the flow and the four planted
+faults in it. The wall time meets the 30 minutes on 8 cores, and the CPU time misses the 200 CPU minutes
+allowed with the model, the logic's benches and flow and their faults by 13.5 minutes: on a machine with 2
+cores it would take about 107 minutes. The run before it, at e09b30b with the model bench's three
+searches in one transient a round, took 196.0 CPU minutes (193.5 user and 2.4 system) and 2,071 s for
+`make test`, while a model record ran on one core beside it. The same decks took 15% more CPU in the later
+run (trim 88.5 against 75.2 minutes): the machine's speed moves by about a third from day to day, and the
+earlier runs of these decks took 137 to 159 CPU minutes. The planted pair fault reruns the model bench at
+every corner with its searches stepped out to 87 to 141 mV, 23.3 CPU minutes of the 213.5; its three
+searches now run side by side, so its wall time fell from 560 s to 232 s.
 
-| Bench | Runs | CPU minutes | Logic |
-|---|---|---|---|
-| trim | 40 | 66.7 | co-simulated |
-| function | 3 | 24.0 | transistors |
-| gates | 3 | 13.7 | co-simulated |
-| bounce | 3 | 9.6 | co-simulated |
-| supply | 3 | 7.7 | co-simulated |
-| powerup | 3 | 4.9 | transistors |
-| delay | 3 | 2.4 | co-simulated |
-| power | 1 | 2.4 | transistors |
-| level_up, trim_dac, comparator, quench, level_down, noise | 18 | 1.4 | none |
-| all | 77 | 132.8 | |
+The CPU time of each bench below is what `make signoff` printed after each run (benches/cpu_time.py: a
+command bench's children, a plain deck's analysis time). The configurations of the three drawn blocks
+took under a minute each.
 
-No deck stopped on a too small time step in that run, so none was run again. The first cut's sign-off
+| Bench | Runs | CPU minutes at 5fbc6da | CPU minutes at e09b30b | Logic |
+|---|---|---|---|---|
+| trim | 40 | 88.5 | 75.2 | co-simulated |
+| function | 3 | 34.6 | 29.4 | transistors |
+| gates | 3 | 20.8 | 17.6 | co-simulated |
+| bounce | 3 | 9.5 | 9.3 | co-simulated |
+| supply | 3 | 7.8 | 6.9 | co-simulated |
+| powerup | 3 | 5.6 | 5.5 | transistors |
+| model | 3 | 5.5 | 7.0 | co-simulated |
+| delay | 3 | 4.1 | 3.6 | co-simulated |
+| power | 1 | 2.6 | 2.7 | transistors |
+| sar_flow | 1 | 2.2 | 2.2 | synthesised and routed |
+| sar_bench | 1 | 0.0 | 0.0 | RTL in Icarus |
+| sar_reset | 1 | 0.0 | 0.0 | RTL and gate netlist in Icarus |
+| comparator, level_up, quench, trim_dac, level_down, noise | 18 | 3.6 | 3.3 | none |
+| all | 83 | 184.6 | 162.6 | |
+
+No deck stopped on a too small time step in either run, so none was run again. The first cut's sign-off
 took 7,192 s and about 608 CPU minutes. The trim logic as transistors was three quarters of every device
 evaluation, so every bench but function, power and powerup co-simulates it in Icarus, and the DAC's and
 the counter bank's units are simulated as one instance each with m. `make logic-views` shows that both
