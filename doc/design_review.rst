@@ -226,9 +226,9 @@ bench and corner; "every corner" means tt, ss_cold and ff_hot in the sign-off ru
        minutes.
      - Budget
      - The model bench runs its three searches side by side, each in its own ngspice runs, to 2 mV, so the
-       fault costs its wall time once (232 s against 560 s). The run at 5fbc6da still took 213.5 CPU
-       minutes against the 200 allowed, on a day when the same decks took 15% more than in the run before
-       (196.0 at e09b30b). Not mended here.
+       fault costs its wall time once (232 to 268 s against 560 s). Three clean-clone runs took 196.0,
+       213.5 and 229.5 CPU minutes against the 200 allowed, and 35.1, 29.8 and 32.1 minutes against 30,
+       as the same decks grew slower through the day (trim 75.2 to 91.2 CPU minutes). Not mended here.
      - the CI run time in the README
 
 Review of the verification plan

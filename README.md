@@ -49,7 +49,8 @@ finding is in [doc/design_review.rst](doc/design_review.rst).
 ## Results
 
 Every figure below comes from one clean-clone run of `.ci/run` at commit 5fbc6da on this machine (8 cores),
-which ended with SIGNOFF PASS on signoff/isalt.toml and on the three drawn blocks' configurations.
+which ended with SIGNOFF PASS on signoff/isalt.toml and on the three drawn blocks' configurations. The run
+at 23c36d5, which changed only the documents and how the benches print their CPU time, gave the same table.
 Quench, comparator and trim_dac were simulated from their extracted layouts in every bench, level_up,
 level_down and the trim logic from their netlists, and the wires between blocks from estimated loads. The
 model row compares the Python model, whose parameters come from block runs at the same corner, with the
@@ -227,41 +228,47 @@ Longer runs outside CI, each recording its result in doc/records/, a failure too
 
 ## Run time
 
-The clean-clone run of `.ci/run` at commit 5fbc6da took 1,765 s of wall time for `make test` (29.8
-minutes for the whole script) and 213.5 CPU minutes (211.1 user and 2.4 system, from the `times` line of
-its log), with the drawn blocks' extraction, DRC, LVS, the model bench, the flow and the four planted
-faults in it. The wall time meets the 30 minutes on 8 cores, and the CPU time misses the 200 CPU minutes
-allowed with the model, the logic's benches and flow and their faults by 13.5 minutes: on a machine with 2
-cores it would take about 107 minutes. The run before it, at e09b30b with the model bench's three
-searches in one transient a round, took 196.0 CPU minutes (193.5 user and 2.4 system) and 2,071 s for
-`make test`, while a model record ran on one core beside it. The same decks took 15% more CPU in the later
-run (trim 88.5 against 75.2 minutes): the machine's speed moves by about a third from day to day, and the
-earlier runs of these decks took 137 to 159 CPU minutes. The planted pair fault reruns the model bench at
-every corner with its searches stepped out to 87 to 141 mV, 23.3 CPU minutes of the 213.5; its three
-searches now run side by side, so its wall time fell from 560 s to 232 s.
+Three clean-clone runs of `.ci/run` were made on this machine (8 cores) with the model bench, the flow and
+the four planted faults in them, and all three ended green with the same results table but for the model
+row's search step. Their CPU time grew through the day on the same decks (trim 75.2, 88.5 and 91.2 CPU
+minutes): the machine's speed moves by about a third from day to day, and earlier runs of the decks
+without the model took 137 to 194 CPU minutes.
 
-The CPU time of each bench below is what `make signoff` printed after each run (benches/cpu_time.py: a
+| Commit | make test wall time | Whole script | CPU minutes (user and system, `times`) |
+|---|---|---|---|
+| e09b30b | 2,071 s | 35.1 minutes | 196.0 (193.5 and 2.4), with a model record running on one core beside it |
+| 5fbc6da | 1,765 s | 29.8 minutes | 213.5 (211.1 and 2.4) |
+| 23c36d5 | 1,900 s | 32.1 minutes | 229.5 (226.8 and 2.7) |
+
+The budget for this stage is 30 minutes on 8 cores and 200 CPU minutes. The first run met the CPU time
+and the second the wall time, and the third met neither: on a machine with 2 cores the third would take
+about 115 minutes against the 120 allowed. The planted pair fault reruns the model bench at every corner
+with its searches stepped out to 87 to 141 mV, 23 to 25 CPU minutes of each run. Since 5fbc6da the model
+bench runs its three searches side by side, each in its own ngspice runs, so the fault's wall time fell
+from 560 s to 232 to 268 s.
+
+The CPU minutes of each bench below are what `make signoff` printed after each run (benches/cpu_time.py: a
 command bench's children, a plain deck's analysis time). The configurations of the three drawn blocks
 took under a minute each.
 
-| Bench | Runs | CPU minutes at 5fbc6da | CPU minutes at e09b30b | Logic |
-|---|---|---|---|---|
-| trim | 40 | 88.5 | 75.2 | co-simulated |
-| function | 3 | 34.6 | 29.4 | transistors |
-| gates | 3 | 20.8 | 17.6 | co-simulated |
-| bounce | 3 | 9.5 | 9.3 | co-simulated |
-| supply | 3 | 7.8 | 6.9 | co-simulated |
-| powerup | 3 | 5.6 | 5.5 | transistors |
-| model | 3 | 5.5 | 7.0 | co-simulated |
-| delay | 3 | 4.1 | 3.6 | co-simulated |
-| power | 1 | 2.6 | 2.7 | transistors |
-| sar_flow | 1 | 2.2 | 2.2 | synthesised and routed |
-| sar_bench | 1 | 0.0 | 0.0 | RTL in Icarus |
-| sar_reset | 1 | 0.0 | 0.0 | RTL and gate netlist in Icarus |
-| comparator, level_up, quench, trim_dac, level_down, noise | 18 | 3.6 | 3.3 | none |
-| all | 83 | 184.6 | 162.6 | |
+| Bench | Runs | e09b30b | 5fbc6da | 23c36d5 | Logic |
+|---|---|---|---|---|---|
+| trim | 40 | 75.2 | 88.5 | 91.2 | co-simulated |
+| function | 3 | 29.4 | 34.6 | 33.5 | transistors |
+| gates | 3 | 17.6 | 20.8 | 20.2 | co-simulated |
+| bounce | 3 | 9.3 | 9.5 | 11.1 | co-simulated |
+| supply | 3 | 6.9 | 7.8 | 8.5 | co-simulated |
+| model | 3 | 7.0 | 5.5 | 8.2 | co-simulated |
+| powerup | 3 | 5.5 | 5.6 | 7.0 | transistors |
+| delay | 3 | 3.6 | 4.1 | 3.8 | co-simulated |
+| power | 1 | 2.7 | 2.6 | 3.7 | transistors |
+| sar_flow | 1 | 2.2 | 2.2 | 2.4 | synthesised and routed |
+| sar_bench | 1 | 0.0 | 0.0 | 0.0 | RTL in Icarus |
+| sar_reset | 1 | 0.0 | 0.0 | 0.0 | RTL and gate netlist in Icarus |
+| comparator, level_up, quench, trim_dac, level_down, noise | 18 | 3.3 | 3.6 | 4.1 | none |
+| all | 83 | 162.6 | 184.6 | 193.8 | |
 
-No deck stopped on a too small time step in either run, so none was run again. The first cut's sign-off
+No deck stopped on a too small time step in any of the three runs, so none was run again. The first cut's sign-off
 took 7,192 s and about 608 CPU minutes. The trim logic as transistors was three quarters of every device
 evaluation, so every bench but function, power and powerup co-simulates it in Icarus, and the DAC's and
 the counter bank's units are simulated as one instance each with m. `make logic-views` shows that both
