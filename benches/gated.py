@@ -456,6 +456,29 @@ def header_at(header, folder, temperature):
     return path
 
 
+def write_spiceinit(folder):
+    """ngspice's start-up file in a run folder: one thread and the kit's OSDI models."""
+    osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    models = sorted(osdi.glob("*.osdi"))
+    if not models:
+        raise BenchError(f"no OSDI models in {osdi}")
+    lines = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {model}" for model in models]
+    (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def run_deck(folder, stem, text):
+    """Write a deck into a run folder, run ngspice on it there, keep its log, and return the log."""
+    folder = Path(folder)
+    (folder / f"{stem}.sp").write_text(text)
+    completed = subprocess.run(["ngspice", "-b", f"{stem}.sp"], cwd=folder, capture_output=True, text=True)
+    log = completed.stdout + completed.stderr
+    (folder / f"{stem}.log").write_text(log)
+    check_log(log)
+    if completed.returncode != 0:
+        raise BenchError(f"ngspice exited with {completed.returncode} on {stem}.sp")
+    return log
+
+
 class Simulator:
     """Writes decks into one run folder and runs ngspice on them, one thread each."""
 
@@ -469,19 +492,11 @@ class Simulator:
         self.logic = logic
         self.count = 0
         self.folder.mkdir(parents=True, exist_ok=True)
-        self._write_spiceinit()
+        write_spiceinit(self.folder)
         if logic == "cosim":
             if not COSIM_PROGRAM.is_file():
                 raise BenchError(f"no compiled logic at {COSIM_PROGRAM}")
             shutil.copy(COSIM_PROGRAM, self.folder / COSIM_PROGRAM.name)
-
-    def _write_spiceinit(self):
-        osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-        models = sorted(osdi.glob("*.osdi"))
-        if not models:
-            raise BenchError(f"no OSDI models in {osdi}")
-        lines = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {model}" for model in models]
-        (self.folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
     def header_at(self, temperature):
         return header_at(self.header, self.folder, temperature)
@@ -508,15 +523,7 @@ class Simulator:
         return results
 
     def _simulate(self, stem, text):
-        (self.folder / f"{stem}.sp").write_text(text)
-        completed = subprocess.run(["ngspice", "-b", f"{stem}.sp"], cwd=self.folder,
-                                   capture_output=True, text=True)
-        log = completed.stdout + completed.stderr
-        (self.folder / f"{stem}.log").write_text(log)
-        check_log(log)
-        if completed.returncode != 0:
-            raise BenchError(f"ngspice exited with {completed.returncode} on {stem}.sp")
-        return parse_results(log)
+        return parse_results(run_deck(self.folder, stem, text))
 
 
 # loaded before every search, which must still start from 10000

@@ -3,7 +3,6 @@
 import math
 import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -14,8 +13,9 @@ sys.path.insert(0, str(BENCHES.parent / "model"))
 
 import isalt_model as model  # noqa: E402
 from cpu_time import print_children_time  # noqa: E402
-from gated import (BREAKDOWN, BenchError, Simulator, check_log, header_at, trim, trip_levels,  # noqa: E402
-                   worst_shift)
+from command import AVDD_RANGE, environment, report  # noqa: E402
+from gated import (BREAKDOWN, BenchError, Simulator, header_at, run_deck, trim, trip_levels,  # noqa: E402
+                   worst_shift, write_spiceinit)
 
 CORE_DECK = BENCHES / "model_core.spice"
 STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / \
@@ -60,9 +60,8 @@ def parse_figures(text, names):
 STROBE_FIGURES = ("sink_a", "sink_b", "anode_level", "vref_level", "integration_ns")
 PAIR_FIGURES = ("pair_gm", "tail_current", "stepped_tail_current")
 
-# the supply row's step, inside 3.0 to 3.6 V
+# the supply row's step, inside AVDD's range
 SUPPLY_STEP = 0.3
-AVDD_RANGE = (3.0, 3.6)
 
 
 def strobe_control(levels, avdd):
@@ -136,6 +135,7 @@ class BlockRuns:
     def __init__(self, folder, header, netlist, temperature=None):
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
+        write_spiceinit(self.folder)
         self.header = Path(header) if temperature is None else header_at(header, self.folder, temperature)
         self.netlist = Path(netlist)
         self.count = 0
@@ -153,16 +153,7 @@ class BlockRuns:
 
     def run(self, name, control, avdd, dvdd, cathode):
         self.count += 1
-        stem = f"block{self.count:02d}_{name}"
-        (self.folder / f"{stem}.sp").write_text(self.deck(control, avdd, dvdd, cathode))
-        completed = subprocess.run(["ngspice", "-b", f"{stem}.sp"], cwd=self.folder, capture_output=True,
-                                   text=True)
-        log = completed.stdout + completed.stderr
-        (self.folder / f"{stem}.log").write_text(log)
-        check_log(log)
-        if completed.returncode != 0:
-            raise BenchError(f"ngspice exited with {completed.returncode} on {stem}.sp")
-        return log
+        return run_deck(self.folder, f"block{self.count:02d}_{name}", self.deck(control, avdd, dvdd, cathode))
 
     def pair(self, avdd, dvdd, cathode):
         log = self.run("pair", pair_control(avdd), avdd, dvdd, cathode)
@@ -219,20 +210,6 @@ def self_consistent_level(history):
     if gap == previous_gap:
         return predicted
     return level - gap * (level - previous_level) / (gap - previous_gap)
-
-
-def report(name, value):
-    print(f"{name} = {value:.6g}", flush=True)
-
-
-def environment():
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_DVDD", "SIGNOFF_TEMP")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise BenchError(f"not set: {', '.join(missing)}")
-    return {"folder": os.environ["SIGNOFF_DIR"], "header": os.environ["SIGNOFF_HEADER"],
-            "netlist": os.environ["SIGNOFF_NETLIST"], "avdd": float(os.environ["SIGNOFF_VDD"]),
-            "dvdd": float(os.environ["SIGNOFF_DVDD"]), "temperature": float(os.environ["SIGNOFF_TEMP"])}
 
 
 # the noise bench's bandwidth, half the inverse of the 1.5 ns integration, and the VREF filter
