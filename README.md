@@ -228,8 +228,8 @@ Longer runs outside CI, each recording its result in doc/records/, a failure too
 
 ## Run time
 
-Three clean-clone runs of `.ci/run` were made on this machine (8 cores) with the model bench, the flow and
-the four planted faults in them, and all three ended green with the same results table but for the model
+Four clean-clone runs of `.ci/run` were made on this machine (8 cores) with the model bench, the flow and
+the four planted faults in them, and all four ended green with the same results table but for the model
 row's search step. Their CPU time grew through the day on the same decks (trim 75.2, 88.5 and 91.2 CPU
 minutes): the machine's speed moves by about a third from day to day, and earlier runs of the decks
 without the model took 137 to 194 CPU minutes.
@@ -239,9 +239,11 @@ without the model took 137 to 194 CPU minutes.
 | e09b30b | 2,071 s | 35.1 minutes | 196.0 (193.5 and 2.4), with a model record running on one core beside it |
 | 5fbc6da | 1,765 s | 29.8 minutes | 213.5 (211.1 and 2.4) |
 | 23c36d5 | 1,900 s | 32.1 minutes | 229.5 (226.8 and 2.7) |
+| 3333434 | 1,797 s | 30.4 minutes | 216.4 (213.9 and 2.5) |
 
 The budget for this stage is 30 minutes on 8 cores and 200 CPU minutes. The first run met the CPU time
-and the second the wall time, and the third met neither: on a machine with 2 cores the third would take
+and the second the wall time, and the last two met neither (3333434 changed only how the model's block
+runs reach ngspice, with the same figures): on a machine with 2 cores the third would take
 about 115 minutes against the 120 allowed. The planted pair fault reruns the model bench at every corner
 with its searches stepped out to 87 to 141 mV, 23 to 25 CPU minutes of each run. Since 5fbc6da the model
 bench runs its three searches side by side, each in its own ngspice runs, so the fault's wall time fell
