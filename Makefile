@@ -75,9 +75,9 @@ build/logic/trim_sar.vvp: build/logic/trim_sar_cosim.v build/logic/trim_sar.v
 	iverilog -g2012 -gno-specify -s trim_sar_cosim -o $@ $^ $(STDCELL_VERILOG)/sg13g2_stdcell.v \
 	  $(STDCELL_VERILOG)/sg13g2_udp.v 2> build/logic/iverilog.log || { cat build/logic/iverilog.log; exit 1; }
 
+# The macro at tt with the trim logic co-simulated, a line as each deck ends (about 2 minutes)
 run: all
-	signoff sim signoff/isalt.toml function --corner tt
-	@grep -h '^bits\|^code\|^wrong' build/signoff/isalt.sim.function/spec/function/tt/command.log
+	$(PYTHON) benches/run.py
 
 # The co-simulated trim logic against the all-transistor one, one run at each corner (about 45 CPU minutes).
 # The result is kept in doc/records/logic_views.txt, a failure too.

@@ -5,8 +5,8 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from gated import (BREAKDOWN, MIDSCALE, THRESHOLD, BenchError, Gate, Sequence, Simulator,  # noqa: E402
-                   logic_level, peak_bounce, require, trim, trip_levels, wrong_bits, worst_shift)
+from gated import (AVDD_STEP_EDGE, BREAKDOWN, MIDSCALE, RST_FALL, STROBE, THRESHOLD,  # noqa: E402
+                   BenchError, Gate, Sequence, Simulator, logic_level, peak_bounce, require, trim, trip_levels, wrong_bits, worst_shift)
 from window import OVERVOLTAGES, detection_window  # noqa: E402
 from cpu_time import print_children_time  # noqa: E402
 
@@ -21,9 +21,20 @@ MINIMUM_BOUNCE_MV = 20.0
 
 AVDD_RANGE = (3.0, 3.6)
 
+# Supply bench: 300 mV AVDD steps, static and inside the gate, where the range allows them
+AVDD_STEP = 0.3
+IN_GATE_STEPS = {"at RST falling": RST_FALL, "ending 2 ns before the strobe": STROBE - 2.0 - AVDD_STEP_EDGE}
+
+
+def allowed_steps(avdd):
+    """AVDD changes of one step that stay inside the supply range, downward first."""
+    return [change for change in (-AVDD_STEP, AVDD_STEP)
+            if AVDD_RANGE[0] - 1e-6 <= avdd + change <= AVDD_RANGE[1] + 1e-6]
+
 
 def environment():
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_DVDD", "SIGNOFF_TEMP")
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_DVDD",
+             "SIGNOFF_TEMP")
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise BenchError(f"not set: {', '.join(missing)}")
@@ -31,6 +42,7 @@ def environment():
         "folder": os.environ["SIGNOFF_DIR"],
         "header": os.environ["SIGNOFF_HEADER"],
         "netlist": os.environ["SIGNOFF_NETLIST"],
+        "corner": os.environ["SIGNOFF_CORNER"],
         "avdd": float(os.environ["SIGNOFF_VDD"]),
         "dvdd": float(os.environ["SIGNOFF_DVDD"]),
         "temperature": float(os.environ["SIGNOFF_TEMP"]),
@@ -114,19 +126,32 @@ def trim_bench(simulator, setting):
 
 
 def supply(simulator, setting):
-    avdd = setting["avdd"]
-    code, _ = trim(simulator, avdd, setting["dvdd"])
+    avdd, dvdd = setting["avdd"], setting["dvdd"]
+    code, _ = trim(simulator, avdd, dvdd)
     report("code", code)
-    [reference] = trip_levels(simulator, [(code, THRESHOLD)], avdd, setting["dvdd"])
-    others = [avdd + step for step in (-0.3, 0.3)
-              if AVDD_RANGE[0] - 1e-6 <= avdd + step <= AVDD_RANGE[1] + 1e-6]
-    levels = []
-    for other in others:
-        [level] = trip_levels(simulator, [(code, reference)], other, setting["dvdd"])
-        print(f"trip at {other:.2f} V: {level * 1000:.2f} mV", flush=True)
-        levels.append(level)
+    changes = allowed_steps(avdd)
+    if not changes:
+        raise BenchError(f"no 300 mV step from {avdd} V stays inside the AVDD range")
+
+    # the reference and the steps inside the gate are searched side by side
+    cases = [(f"{change:+.1f} V {name}", (begin, change)) for change in changes
+             for name, begin in IN_GATE_STEPS.items()]
+    levels = trip_levels(simulator, [(code, THRESHOLD)] + [(code, THRESHOLD, step) for _, step in cases],
+                         avdd, dvdd)
+    reference, in_gate = levels[0], levels[1:]
+    for (label, _), level in zip(cases, in_gate):
+        print(f"trip with a {label}: {level * 1000:.2f} mV, {(level - reference) * 1000:+.2f} mV", flush=True)
+
+    static = []
+    for change in changes:
+        [level] = trip_levels(simulator, [(code, reference)], avdd + change, dvdd)
+        print(f"trip at {avdd + change:.2f} V: {level * 1000:.2f} mV, {(level - reference) * 1000:+.2f} mV",
+              flush=True)
+        static.append(level)
     report("trip_mv", reference * 1000)
-    report("trip_shift_mv", abs(worst_shift(reference, levels)) * 1000)
+    report("static_shift_mv", abs(worst_shift(reference, static)) * 1000)
+    report("in_gate_shift_mv", abs(worst_shift(reference, in_gate)) * 1000)
+    report("trip_shift_mv", abs(worst_shift(reference, static + in_gate)) * 1000)
 
 
 def bounce(simulator, setting):
@@ -196,8 +221,14 @@ def window(simulator, setting):
 BENCHES = {"function": function, "gates": gates, "delay": delay, "trim": trim_bench,
            "supply": supply, "bounce": bounce, "logic_views": logic_views, "window": window}
 
-# The function bench shows the whole circuit at transistor level; the others co-simulate the trim logic.
-TRANSISTOR_BENCHES = ("function",)
+# The function bench keeps every cell as transistors at tt, where function_typical reads it. Elsewhere it
+# co-simulates the trim logic, as the other benches do, because make logic-views shows the two views
+# giving the same code, bits and trip level at each corner, and a transistor gate costs five times as much.
+TRANSISTOR_RUNS = {("function", "tt")}
+
+
+def logic_view(bench, corner):
+    return "transistors" if (bench, corner) in TRANSISTOR_RUNS else "cosim"
 
 
 def main(arguments):
@@ -213,7 +244,8 @@ def main(arguments):
 def run_bench(name):
     try:
         setting = environment()
-        logic = "transistors" if name in TRANSISTOR_BENCHES else "cosim"
+        logic = logic_view(name, setting["corner"])
+        print(f"trim logic: {logic}", flush=True)
         simulator = Simulator(setting["folder"], setting["header"], setting["netlist"], setting["temperature"],
                               logic)
         BENCHES[name](simulator, setting)

@@ -23,7 +23,9 @@ RSTN_FALL = 1.0
 RSTN_RISE = 2.0
 LOAD_CLOCK = RSTN_FALL
 LOAD_CLOCK_FALL = 4.0
-FIRST_GATE = 30.0
+# The first gate comes an off period after the load clock falls, as a gate after a load on a CLK edge
+# in use does, because VBN and the DA clamp take hundreds of ns to settle after the code changes.
+FIRST_GATE = 500.0
 TIME_STEP = 5.0
 MAXIMUM_STEP = 20.0
 COUNTER_HALF_PERIOD = 5.0
@@ -32,10 +34,18 @@ READ_AFTER_GATE = 30.0
 DECISION_WINDOW = 1.5
 HOLD_READ = 505.0
 
+# AVDD steps inside a gate, in ns: a 1 ns edge at the board supply, and a slow return in the off period
+AVDD_STEP_EDGE = 1.0
+AVDD_RETURN = 100.0
+AVDD_RETURN_EDGE = 20.0
+
 # Trapezoidal integration follows the counter bank's ring on the bond wires with fewer iterations than gear.
 # A gmin of 1e-11 S, ten times the default, let the first decks that stopped on a too small time step run
 # through before AVDD had its damped decoupling. It stays until whole sign-off runs show no retry.
-INTEGRATION = ".option method=trap gmin=1e-11"
+# The charge tolerance is 1e-13 C, ten times the default, which takes 40 to 48% off a gate's CPU time.
+# Trip levels at codes 0, 16 and 31 searched to 0.25 mV came out the same at tt and ff_hot and within
+# 0.25 mV at ss_cold, and the peak bounce of 20 gates at ff_hot moved from 171.0 to 170.6 mV.
+INTEGRATION = ".option method=trap gmin=1e-11 chgtol=1e-13"
 
 # A run that still stops is run again with the other integration method, then with the tighter tolerance
 # that the kit's notes advise, which costs 2.4 times the time.
@@ -56,6 +66,7 @@ class Gate:
     expected: int | None = None
     code: int | None = None
     test: float | None = None
+    avdd_step: tuple | None = None
 
 
 @dataclasses.dataclass
@@ -127,13 +138,13 @@ class Waveform:
     def level(self):
         return self.points[-1][1]
 
-    def set(self, time, level):
+    def set(self, time, level, edge=None):
         if level == self.level:
             return
         if time < self.points[-1][0]:
             raise BenchError(f"edge at {time} ns comes before {self.points[-1][0]} ns")
         self.points.append((time, self.level))
-        self.points.append((time + self.edge, level))
+        self.points.append((time + (self.edge if edge is None else edge), level))
 
     def settle(self, time, level):
         """Move to a level at a time, or as soon as an edge still in progress ends."""
@@ -153,6 +164,7 @@ def stimulus(sequence):
     counter = Waveform(0.0)
     wave = Waveform(0.0, edge=WAVE_EDGE)
     trigger = Waveform(0.0, edge=0.05)
+    avdd = Waveform(sequence.avdd, edge=AVDD_STEP_EDGE)
 
     # RSTN starts inactive and is pulsed, because a reset asserted from time 0 gives the co-simulated logic
     # no edge. A search then shows that it ignores a loaded code. A loaded code for a measurement stays on
@@ -201,8 +213,15 @@ def stimulus(sequence):
             trigger.set(start + gate.avalanche, 1.0)
             trigger.set(start + gate.avalanche + 0.1, 0.0)
 
+        if gate.avdd_step is not None:
+            begin, change = gate.avdd_step
+            if not 0.0 <= begin <= STROBE - AVDD_STEP_EDGE:
+                raise BenchError(f"an AVDD step at {begin} ns does not end before the strobe")
+            avdd.set(start + begin, sequence.avdd + change)
+            avdd.set(start + AVDD_RETURN, sequence.avdd, edge=AVDD_RETURN_EDGE)
+
     return {"rst": rst, "inh": inh, "clk": clk, "load": load, "rstn": rstn,
-            "counter": counter, "wave": wave, "trigger": trigger}
+            "counter": counter, "wave": wave, "trigger": trigger, "avdd": avdd}
 
 
 def stepped(levels, times, edge=EDGE):
@@ -263,8 +282,11 @@ def deck(sequence, header, netlist, title, logic="transistors"):
     lines += [
         "",
         "* supplies",
-        f"vavdd avdd_supply 0 {sequence.avdd}",
     ]
+    if len(waves["avdd"].points) > 1:
+        lines.append(f"vavdd avdd_supply 0 pwl({waves['avdd'].pwl()})")
+    else:
+        lines.append(f"vavdd avdd_supply 0 {sequence.avdd}")
     if sequence.dvdd_wave:
         lines.append(f"vdvdd dvdd_supply dvdd_wave {high}")
         lines.append(f"vwave dvdd_wave 0 pwl({waves['wave'].pwl()})")
@@ -651,16 +673,22 @@ def trip_levels(simulator, targets, avdd, dvdd, temperature=None, phase_offset=5
     """Trip levels of the anode, one search per (code, expected level), run side by side.
 
     Each round is one transient: a load, then one gate for each level that a search asks for, with
-    TEST at that level and the gate's own code. The cathode stays 1 V below breakdown.
+    TEST at that level and the gate's own code. The cathode stays 1 V below breakdown. A target may
+    carry a third item, an AVDD step (start in ns, change in V) inside each of its gates.
     """
-    searches = [TripSearch(center, resolution=resolution) for _, center in targets]
+    for target in targets:
+        if len(target) not in (2, 3):
+            raise BenchError(f"a target is (code, level) or (code, level, AVDD step), not {target}")
+    searches = [TripSearch(target[1], resolution=resolution) for target in targets]
     gates_run = 0
     rounds = 0
     while any(search.result is None for search in searches):
         wanted = [(index, level) for index, search in enumerate(searches) for level in search.next_levels()]
         if not wanted:
             raise BenchError("an unfinished trip search asked for no gate")
-        gates = [Gate(code=targets[index][0], test=level) for index, level in wanted]
+        gates = [Gate(code=targets[index][0], test=level,
+                      avdd_step=targets[index][2] if len(targets[index]) == 3 else None)
+                 for index, level in wanted]
         sequence = Sequence(gates=gates, avdd=avdd, dvdd=dvdd, cathode=BREAKDOWN - 1.0,
                             phase_offset=phase_offset + 0.5 * gates_run, hold_read=False)
         rounds += 1

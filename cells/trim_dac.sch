@@ -118,3 +118,27 @@ C {lab_pin.sym} 180 1940 0 0 {name=l240 lab=VSS}
 C {lab_pin.sym} 220 1970 0 1 {name=l241 lab=VSS}
 C {lab_pin.sym} 220 1940 0 1 {name=l242 lab=VSS}
 T {Dummy of 14.5 off units, one short of the pedestal, sized in the block bench to match DB to DA.} 300 1920 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 0 0 0 {name=MCLREF l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 -30 0 1 {name=l300 lab=AVDD}
+C {lab_pin.sym} 1380 0 0 0 {name=l301 lab=VBP}
+C {lab_pin.sym} 1420 30 0 1 {name=l302 lab=VCL}
+C {lab_pin.sym} 1420 0 0 1 {name=l303 lab=AVDD}
+T {one unit} 1440 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 200 0 0 {name=MCLDIODE l=6u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 170 0 1 {name=l304 lab=VCL}
+C {lab_pin.sym} 1380 200 0 0 {name=l305 lab=VCL}
+C {lab_pin.sym} 1420 230 0 1 {name=l306 lab=VSS}
+C {lab_pin.sym} 1420 200 0 1 {name=l307 lab=VSS}
+T {Long and narrow, so that VCL sits about one threshold above the clamp level} 1440 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 100 0 0 {name=MCLAMP l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 70 0 1 {name=l308 lab=AVDD}
+C {lab_pin.sym} 1780 100 0 0 {name=l309 lab=VCL}
+C {lab_pin.sym} 1820 130 0 1 {name=l310 lab=DA}
+C {lab_pin.sym} 1820 100 0 1 {name=l311 lab=VSS}
+T {DA clamp. With the window shut it holds DA at 0.2 to 0.4 V and feeds the switched-on units, so they stay\nsaturated and their channel charge does not move VBN when the window opens. Off while DA tracks.\nDB has none, because the pedestal would then draw its current from AVDD with DVDD absent.} 1840 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 500 0 0 {name=MCAP l=8u w=9u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 470 0 1 {name=l312 lab=VSS}
+C {lab_pin.sym} 1380 500 0 0 {name=l313 lab=VBN}
+C {lab_pin.sym} 1420 530 0 1 {name=l314 lab=VSS}
+C {lab_pin.sym} 1420 500 0 1 {name=l315 lab=VSS}
+T {3.5 pF on VBN, thin oxide in inversion} 1440 540 0 0 0.2 0.2 {}

@@ -110,7 +110,7 @@ Normal operation
    * - 0.5 ns
      - INH falls. The inhibit opens onto a held node and the comparator's tail turns on.
    * - 2.5 ns
-     - RST falls. ANODE is held only by the passive quench (about 650 kohm).
+     - RST falls. ANODE is held only by the passive quench (about 490 kohm).
    * - 0.85 to 10.1 ns
      - A photon that arrives in this window at 0.5 V overvoltage reads 1 (tt). The avalanche raises
        ANODE by about the overvoltage and quenches itself. One during the reset pulse flows through the

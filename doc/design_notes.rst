@@ -12,7 +12,7 @@ Passive quench gated from INH_HB
    A first quench was one long hv nMOS from ANODE to TEST with its gate on INH_HB. Its channel only forms
    when INH_HB rises, and with an RC of about 100 ns it was still forming when RST fell, so the rest of
    its channel charge came from the anode and lifted it by 84 mV at the strobe (development run, tt).
-   The quench is now six 0.3/10 um segments whose gates sit on AVDD, so their channel stays formed, and
+   The quench is now six 0.3 um wide segments whose gates sit at AVDD, so their channel stays formed, and
    a short enable nMOS at the anode end, gated by INH_HB, turns the line off while inhibited.
 
 Pair bulk on the common source
@@ -51,6 +51,85 @@ Forward-biased SPAD before the cathode bias
    at AVDD less 0.4 V the junction still passed 8 uA at ff_hot (powerup bench, second version). The datasheet
    now requires no less than AVDD less 0.2 V, which the powerup bench follows while it prints the junction's
    forward current.
+
+AVDD steps inside a gate
+   A 300 mV AVDD step with a 1 ns edge at the board supply moved the trimmed trip point by -22 mV at
+   ss_cold when it came at RST falling and by -21 mV when it ended 2 ns before the strobe (supply bench,
+   ss_cold, before the repair), while the static steps moved it by 0.5 mV. Charge coupled onto the held
+   anode stays there until the strobe. We found where it enters by giving the AVDD pins of some blocks a
+   quiet copy of the supply behind their own bond wire (development runs, ss_cold, step at RST falling):
+   with only the quench on the stepping supply the trip moved by -17 mV, with only the level shifters by
+   -1 mV, and with only the comparator or the DAC by 0 to -1 mV. The comparator and the DAC must be split
+   together, because VBP is referred to AVDD.
+
+   The quench's six segments had their gates on AVDD, and a gate step changes the charge in their channel,
+   half of which comes from the anode. The gates now sit on QUENCH_GATE, fed from AVDD through 177 kohm of
+   rppd, with 780 fF of MIM to TEST. That filter takes 125 to 188 ns to reach 63% of a step over the
+   corners and crossings (quench bench), so a step at RST falling is still almost wholly outside it at the
+   strobe. The MIM returns to TEST, as Cref does, because VSS moves against TEST by up to 170 mV while
+   the counter bank runs and a return to VSS would bring that onto the anode through the gates. On the
+   quench alone the held anode moved 25.9 mV for the step at RST falling and now moves 5.3 to 5.7 mV,
+   most of it through paths that cannot be filtered: the reset dummy, whose gate RST_HB sits at AVDD
+   through the hold (3.5 to 3.9 mV), the inhibit pMOS drain junction and the ANODE wiring to AVDD
+   (0.6 to 0.7 mV), the overlap of the inhibit pMOS and of the enable (0.3 to 0.7 mV), and the filtered
+   gates (0.1 to 0.8 mV) (quench bench with each path driven alone, ss_cold and ff_hot). In the macro
+   the trip now moves by -3 and -8 mV at ss_cold and by +9 and +13 mV at ff_hot, at RST falling and
+   before the strobe (supply bench, before the DAC's cascode). At ff_hot with the step ending 2 ns before
+   the strobe, the comparator with the DAC moved it by +6 mV, the level shifters by +6 mV and the quench
+   by +2 mV (development runs as above).
+
+Quench load at the fast-slow crossing
+   The quench added 40.8 fF to ANODE at fs_avdd_high (make crossings), against 40 fF. About 30 fF of it
+   was the segments' channel, which the fast nMOS charge further within the 10 ns of the measurement, and
+   at a fixed width and gate voltage that charge scales with the segment length. The segments are 7.5 um
+   long now instead of 10 um, which gives 32.4 to 34.4 fF and 364 to 712 kohm over the corners and
+   crossings (quench bench). Reset settling at ss_hot_low rose by 8 ps to 1.99 ns.
+
+DAC bias at the strobe
+   VBN, the common gate line of the sinks, was lifted when the window opened and relaxed over tens of ns,
+   so at the strobe a unit carried 1.6 to 1.7 times its settled current. The LSB read at the strobe was
+   3.4 to 4.6 mV against 2.0 to 2.9 mV settled (comparator bench on the real DAC, every corner), and it
+   depended on the time from INH falling to the strobe. A cascode on the sinks was tried first and did
+   not hold it. With the window shut the pair is off, the sinks pull DA down to VSS and sit in triode, and
+   when the window opens they go into saturation and give up part of their channel charge to VBN. That
+   charge, not the drain overlap that a cascode removes, was most of the lift: with an ideal cascode bias
+   the unit current at the strobe was still 36% high instead of 44% (development run, ss_cold), and with
+   the cascode's bias taken from the diode branch through a resistor it was 93 to 100% high, because the
+   cascodes' own gate charge reached VBN.
+
+   The DAC now clamps DA while the window is shut. MCLAMP, an hv nMOS from AVDD whose gate VCL sits about
+   one threshold above the clamp level on a one-unit branch from VBP, holds DA at 0.21 to 0.41 V, so the
+   switched-on units stay saturated and the switched-off units' sources stay charged, and it is off while
+   DA tracks. 3.5 pF of thin-oxide nMOS on VBN takes what is left, the overlap and the wiring from DA and
+   DB. DB has no clamp, because it would draw the pedestal's current from AVDD while DVDD is absent and
+   take the AVDD current of that state to about 26 uA, against 20 uA. The LSB at the strobe is now within
+   6.8 to 9.7% of the settled one (comparator bench, every corner, and 6.5 to 7.7% at the crossings), and
+   the current step between codes at the strobe is 0.67 to 0.71 uA at tt instead of 0.3 to 3.4 uA, so
+   the trim curve is close to linear. The clamp feeds the code's sinks from AVDD through the off period,
+   which raises the power at tt from 65.5 to about 100 uW at the trimmed code, and the capacitor slows the
+   bias's settling after power-up from 0.17 to 0.92 us at ss_cold (trim_dac bench).
+
+level_up at slow, hot, low supply
+   OUT_H fell 0.62 ns after IN at ss_hot_low (make crossings), against 0.6 ns. On that edge Mdown_b first
+   pulls b down against Mup_b, and only then does Mup_a lift a, which took 0.27 ns of the 0.62. Wider
+   pull-ups lengthened the fight, and wider pull-downs added drain capacitance on a. A symmetric resize
+   reached 0.53 ns but put 98 fF on IN instead of 61 fF, and the INH path through its sg13g2_inv_1 grew
+   from 1.04 to 1.35 ns (development runs with the real inverter). The latch is now asymmetric at the old
+   input load: Mdown_b is 24 um on in_b, Mup_a 1.8 um against Mup_b's 1.5 um, the input inverter is
+   skewed (8 and 1.6 um), and the output inverter on OUT_H is smaller. The slowest edge is 0.56 ns at
+   ss_hot_low with 57.8 fF on IN (level_up bench, every corner and crossing), and the bench prints that
+   load.
+
+Power-up state on slow AVDD ramps
+   Cpor gives about 125 nA while AVDD ramps over 1 us but only 12 pA over 10 ms, and at 85 C the clearing
+   devices then hold por near 0.2 V, or a few mV on a 1 s ramp. The state still came up right, but only
+   through the leakage balance of the two latch sides: with Mup_b drawn at 2.6 um as a stand-in for
+   mismatch, it came up wrong at 85 C on ramps of 100 ms to 1 s (development runs). Mleak, an hv pMOS from
+   AVDD to por that is always off, leaks 5 to 130 times more into por than both clearing devices, so por
+   sits at 0.13 to 0.2 V at any ramp rate and the same runs held up to ramps of 10 s at every corner and
+   crossing. DVDD or node a clears por once powered, so it costs picoamps. The level_up bench ramps AVDD
+   over 1 us, 1 ms and 10 ms with DVDD absent, from a neutral latch and from latches preset either way,
+   and reads each at the ramp's end and a ramp time later.
 
 Benches and flow
 ----------------
@@ -156,6 +235,22 @@ Simulation time
    CPU instead of 159 s (development runs). The power deck and the level_up block bench had maximum steps
    of 1 ns and 5 ps. With 20 ns and 20 ps they gave the same figures within 0.2% at tt (62.01 against
    61.99 uW, 0.3811 against 0.3816 ns) and took 158 and 24 s instead of 215 and 42 s (development runs).
+
+A flat pulse still sets breakpoints
+   The first level_up deck with the slow AVDD ramps was stopped after 10 minutes at ss_hot_low, still
+   inside the 1 ms ramp. Its input pulse only had its amplitude set to zero, and ngspice still puts a
+   breakpoint at every corner of the 40 ns period. The pulse's corners now lie beyond the run.
+
+First gate 26 ns after a code change
+   With VBN held by 3.5 pF and DA clamped while the window is shut, the DAC takes hundreds of ns to settle
+   after its code changes. The decks loaded their code on a clock at 4 ns and ran their first gate at
+   30 ns, so the first gate of every round, and every gate of a single search, decided on a DAC still
+   settling from the reset code, and the model bench read the transistors' trip point 5 mV off the model
+   at code 31 (model bench, tt). A search at code 31 read 227.38 mV with the first gate at 30 ns and
+   222.13 mV at 500 ns, and at code 0 298.12 against 300.62 mV (development runs, tt, 0.25 mV
+   resolution), where the model gives 222.15 and 300.55 mV. In use a code is loaded on a gate's falling
+   CLK edge, 495 ns before the next gate, so the decks now start their first gate at 500 ns, an off
+   period after the load clock, for about 5% more CPU time a search.
 
 Trip level and the bit before
    The first comparison of the co-simulated logic with the transistors (make logic-views) gave the same

@@ -38,6 +38,18 @@ proc via13 {x y} {
     rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
+proc via14 {x y} {
+    via13 $x $y
+    rect m4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect via3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+proc via15 {x y} {
+    via14 $x $y
+    rect m5 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect via4 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
 # A gate contact of the generator is too small for a via, so the landing grows upward from its
 # bottom edge, away from the drain and source contacts.
 proc gate_landing {x top_of_channel} {
@@ -64,7 +76,7 @@ set dummy_x [expr {$bus_x + 0.915}]
 set reset_x [expr {$bus_x + 2.315}]
 set inhibit_x [expr {$bus_x + 0.89}]
 set enable_x 5.2
-set quench_x 11.4
+set quench_x 10.15
 
 set reset_y 4.7
 set enable_y 8.2
@@ -73,7 +85,7 @@ set inhibit_line_y 10.0
 
 set enable_width 0.3
 set quench_width 0.3
-set quench_length 10
+set quench_length 7.5
 set quench_pitch 1.4
 set quench_pad [expr {$quench_length / 2.0 + 0.19}]
 
@@ -81,8 +93,20 @@ for {set segment 1} {$segment <= 6} {incr segment} {
     set quench_y($segment) [expr {$enable_y - ($segment - 1) * $quench_pitch}]
 }
 
-set ring_top 14.9
-set ring_right 17.6
+# The filter resistor stands east of the segments with both ends at the bottom, and the filter
+# capacitor covers the segments and the resistor.
+set gate_line_y 9.3
+set resistor_leg 19.14
+set resistor_x 23.88
+set terminal_y 1.2
+set resistor_y [expr {$terminal_y + $resistor_leg / 2.0 + 0.125}]
+set gate_end [expr {$resistor_x - 8.33}]
+set supply_end [expr {$resistor_x + 8.33}]
+set capacitor_x 6.3
+set capacitor_y 0.3
+
+set ring_top 21.7
+set ring_right 33.5
 set ring_bottom [expr {min(0.0, $quench_y(6) - $quench_width / 2.0 - 1.05)}]
 
 # Devices
@@ -156,8 +180,6 @@ via1 $source_x $quench_y(6)
 
 rect m1 [expr {$inhibit_x + 0.45}] [expr {$inhibit_y - 0.15}] [expr {$inhibit_x + 0.85}] [expr {$inhibit_y + 0.15}]
 rect m1 [expr {$inhibit_x + 0.95}] [expr {$inhibit_y - 0.15}] [expr {$quench_x + 0.15}] [expr {$inhibit_y + 0.15}]
-rect m1 [expr {$quench_x - 0.08}] [expr {$quench_y(6) + $quench_width / 2.0 + 0.14}] \
-    [expr {$quench_x + 0.08}] [expr {$inhibit_y + 0.15}]
 via1 $quench_x $inhibit_y
 
 # Gates
@@ -180,6 +202,66 @@ rect m2 [expr {$enable_x - 0.15}] [expr {$inhibit_line_y - 0.15}] [expr {$ring_r
 
 # The unused bottom gate via of the pMOS gets a Metal2 stub for the minimum area.
 rect m2 [expr {$inhibit_x - 0.13}] [expr {$inhibit_y - 1.115}] [expr {$inhibit_x + 0.45}] [expr {$inhibit_y - 0.825}]
+
+# Quench gate filter
+
+rect m1 [expr {$quench_x - 0.08}] [expr {$quench_y(6) + $quench_width / 2.0 + 0.14}] \
+    [expr {$quench_x + 0.08}] $gate_line_y
+via1 $quench_x $gate_line_y
+rect m2 [expr {$quench_x - 0.15}] [expr {$gate_line_y - 0.15}] [expr {$gate_end + 0.15}] [expr {$gate_line_y + 0.15}]
+
+# Magic's l of 19.14 um gives the kit PCell's 18.5 um legs and seventeen bends. Bar contacts are
+# off because they fail CntB.h1.
+box 0 0 0 0
+magic::gencell sg13g2::rppd filter_resistor w 0.5 l $resistor_leg nx 18 snake 1 bar 0 guard 0
+select cell filter_resistor
+lassign [box values] x0 y0 x1 y1
+move to [expr {$resistor_x - ($x1 - $x0) / 2.0}] [expr {$resistor_y - ($y1 - $y0) / 2.0}]
+units internal
+set resistor_box [box values]
+units microns
+flatten -doinplace filter_resistor
+select clear
+
+# Fill the 0.13 um of poly that the generator leaves out between the body and the far contact, or
+# that end is open.
+rect poly [expr {$supply_end - 0.25}] [expr {$terminal_y + 0.1}] [expr {$supply_end + 0.25}] [expr {$terminal_y + 0.24}]
+box [expr {$resistor_x - 9.0}] [expr {$terminal_y - 0.5}] [expr {$resistor_x + 9.0}] [expr {$terminal_y + 0.5}]
+erase labels
+
+# Magic's GDS leaves EXTBlock out, so it goes back over the resistor as a mask hint, 0.18 um
+# outside the poly like the implant. The hint is read in internal units.
+units internal
+lassign $resistor_box x0 y0 x1 y1
+property MASKHINTS_EXTBLOCK "[expr {$x0 - 36}] [expr {$y0 - 36}] [expr {$x1 + 36}] [expr {$y1 + 36}]"
+units microns
+
+# QUENCH_GATE from the west end of the resistor to the gates and down to the top plate
+rect m2 [expr {$gate_end - 0.15}] -1.1 [expr {$gate_end + 0.15}] [expr {$gate_line_y + 0.15}]
+box [expr {$gate_end - 0.15}] 4.0 [expr {$gate_end + 0.15}] 4.3
+label QUENCH_GATE c m2
+
+box 0 0 0 0
+magic::gencell sg13g2::cap_cmim filter_capacitor w 26 l 20 doports 0
+select cell filter_capacitor
+move to ${capacitor_x}um ${capacitor_y}um
+select clear
+
+via15 $gate_end -0.9
+rect m5 [expr {$gate_end - 0.4}] -1.3 [expr {$gate_end + 0.4}] -0.5
+rect via5 [expr {$gate_end - 0.31}] -1.21 [expr {$gate_end + 0.31}] -0.59
+rect m6 [expr {$gate_end - 0.95}] -1.8 [expr {$gate_end + 0.95}] 2.0
+
+# AVDD from the east end of the resistor up to the supply port on Metal4
+via14 $supply_end $terminal_y
+via14 $quench_x [expr {$ring_top - 0.7}]
+rect m4 [expr {$supply_end - 0.2}] $terminal_y [expr {$supply_end + 0.2}] [expr {$ring_top - 0.5}]
+rect m4 [expr {$quench_x - 0.2}] [expr {$ring_top - 0.9}] [expr {$supply_end + 0.2}] [expr {$ring_top - 0.5}]
+
+# TEST up to the bottom plate
+set test_y [expr {$quench_y(6) - 0.6}]
+via15 $source_x $test_y
+rect m5 [expr {$source_x - 0.2}] [expr {$test_y - 0.3}] [expr {$capacitor_x + 1.0}] [expr {$capacitor_y + 1.0}]
 
 # Ports
 

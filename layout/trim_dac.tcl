@@ -320,12 +320,109 @@ lassign $resistor_box x1 y1 x2 y2
 property MASKHINTS_EXTBLOCK "[expr {$x1 - 36}] [expr {$y1 - 36}] [expr {$x2 + 36}] [expr {$y2 + 36}]"
 units microns
 
+# VBN capacitor, four thin-oxide devices below the bias branch
+# The lower pair takes its gates from the bottom contacts and the upper pair from the top ones, so that
+# the straps stay clear of the track groups where these meet the spines.
+set capacitor_columns {61.8 73.12}
+set capacitor_length 8.0
+set capacitor_width 9.0
+set capacitor_contact [expr {$capacitor_length / 2.0 + 0.19}]
+set capacitor_gate [expr {$capacitor_width / 2.0 + 0.22}]
+set capacitor_right [expr {[lindex $capacitor_columns end] + $capacitor_contact}]
+set capacitor_bottom 0.0
+set index 0
+foreach {y gate_side} {0.5 -1 12.5 1} {
+    set gate_y [expr {$y + $gate_side * $capacitor_gate}]
+    foreach x $capacitor_columns {
+        lassign [place capacitor$index sg13_lv_nmos $x $y w $capacitor_width l $capacitor_length nf 1 m 1 \
+            guard 1 viagl 100] half_width
+        foreach contact_x [list [expr {$x - $half_width + 0.46}] [expr {$x - $capacitor_contact}] \
+            [expr {$x + $capacitor_contact}]] {
+            via 2 $contact_x [expr {$y - 1.0}]
+        }
+        via 2 $x $gate_y
+        incr index
+    }
+    strap [expr {$y - 1.0}] $vss $capacitor_right
+    via 2 $vss [expr {$y - 1.0}]
+    strap $gate_y $vbn [lindex $capacitor_columns end]
+    via 2 $vbn $gate_y
+    set capacitor_bottom [expr {min($capacitor_bottom, $gate_y - 0.3)}]
+}
+
+# Clamp bias, one reference unit into a long diode
+set top_avdd_y 83.0
+set top_clamp_y 84.0
+set clamp_bias_x 62.0
+set clamp_line_x 68.19
+set y [gap_y 7]
+lassign [place clamp_reference sg13_hv_pmos $clamp_bias_x $y w 2 l 2 nf 1 m 1 guard 1 viagl 100 \
+    viasrc 80 viadrn 80] half_width
+via 2 [expr {$clamp_bias_x - 1.19}] [expr {$y - 0.45}]
+via 2 [expr {$clamp_bias_x - $half_width + 0.77}] [expr {$y - 0.45}]
+strap [expr {$y - 0.45}] $avdd [expr {$clamp_bias_x - 1.19}]
+via 2 $avdd [expr {$y - 0.45}]
+bias_gate $clamp_bias_x $y 1.22 $vbp
+via 2 [expr {$clamp_bias_x + 1.19}] [expr {$y + 0.45}]
+strap [expr {$y + 0.45}] [expr {$clamp_bias_x + 1.19}] $clamp_line_x
+via 2 $clamp_line_x [expr {$y + 0.45}]
+set clamp_bias_bottom [expr {$y + 0.3}]
+
+set y [gap_y 8]
+set clamp_diode_length 6.0
+set diode_contact [expr {$clamp_diode_length / 2.0 + 0.19}]
+set clamp_diode_x [expr {$clamp_line_x - $diode_contact}]
+lassign [place clamp_diode sg13_hv_nmos $clamp_diode_x $y w 0.5 l $clamp_diode_length nf 1 m 1 guard 1 \
+    viagl 100] half_width
+set source_x [expr {$clamp_diode_x - $diode_contact}]
+set guard_x [expr {$clamp_diode_x - $half_width + 0.46}]
+via 2 $source_x $y
+via 2 $guard_x $y
+rect m2 $guard_x [expr {$y - 0.15}] [expr {$source_x + 0.1}] [expr {$y + 0.15}]
+strap $y $vss $source_x
+via 2 $vss $y
+foreach side {1 -1} {
+    rect m2 $clamp_diode_x [expr {$y + $side * 0.47 - 0.2}] $clamp_line_x [expr {$y + $side * 0.47 + 0.2}]
+}
+rect m2 [expr {$clamp_line_x - 0.15}] $clamp_bias_bottom [expr {$clamp_line_x + 0.15}] [expr {$top_clamp_y + 0.15}]
+via 2 $clamp_line_x $top_clamp_y
+
+# DA clamp, left of the DA spine
+# AVDD and the clamp bias cross above the array on Metal3.
+set clamp_x -11.0
+set y [gap_y 7]
+set da_x [dict get $drain_spines DA]
+lassign [place clamp sg13_hv_nmos $clamp_x $y w 2 l 0.5 nf 1 m 1 guard 1 viagr 100] half_width
+via 2 [expr {$clamp_x + 0.44}] [expr {$y - 0.45}]
+strap [expr {$y - 0.45}] [expr {$clamp_x + 0.44}] $da_x
+via 3 $da_x [expr {$y - 0.45}]
+set left_vss [dict get $left_spine VSS]
+via 2 [expr {$clamp_x + $half_width - 0.46}] [expr {$y + 0.45}]
+strap [expr {$y + 0.45}] [expr {$clamp_x + $half_width - 0.46}] $left_vss
+via 2 $left_vss [expr {$y + 0.45}]
+
+set avdd_drop_x [expr {$clamp_x - 3.0}]
+via 2 [expr {$clamp_x - 0.44}] [expr {$y + 0.45}]
+strap [expr {$y + 0.45}] $avdd_drop_x [expr {$clamp_x - 0.44}]
+via 2 $avdd_drop_x [expr {$y + 0.45}]
+rect m2 [expr {$avdd_drop_x - 0.15}] [expr {$y + 0.3}] [expr {$avdd_drop_x + 0.15}] [expr {$top_avdd_y + 0.15}]
+via 2 $avdd_drop_x $top_avdd_y
+strap $top_avdd_y $avdd_drop_x $avdd
+via 2 $avdd $top_avdd_y
+
+rect m2 [expr {$clamp_x - 0.15}] [expr {$y + 1.22}] [expr {$clamp_x + 0.15}] [expr {$top_clamp_y + 0.15}]
+via 2 $clamp_x $top_clamp_y
+strap $top_clamp_y $clamp_x $clamp_line_x
+
+# Lengthen the lower gate contact's Metal2 away from the drain and source to meet M2.d
+rect m2 [expr {$clamp_x - 0.13}] [expr {$y - 1.9}] [expr {$clamp_x + 0.13}] [expr {$y - 1.3}]
+
 # Right spines
 set bias_bottom [expr {$low_y - 0.3}]
-rect m2 [expr {$vbn - 0.15}] $spine_bottom [expr {$vbn + 0.15}] $spine_top
+rect m2 [expr {$vbn - 0.15}] $capacitor_bottom [expr {$vbn + 0.15}] $spine_top
 rect m2 [expr {$vss - 0.15}] $bias_bottom [expr {$vss + 0.15}] $spine_top
-rect m2 [expr {$avdd - 0.15}] [expr {[gap_y 5] - 2.0}] [expr {$avdd + 0.15}] $bias_top
-rect m2 [expr {$vbp - 0.15}] $bias_bottom [expr {$vbp + 0.15}] $bias_top
+rect m2 [expr {$avdd - 0.15}] [expr {[gap_y 5] - 2.0}] [expr {$avdd + 0.15}] [expr {$top_avdd_y + 0.15}]
+rect m2 [expr {$vbp - 0.15}] $bias_bottom [expr {$vbp + 0.15}] [expr {[gap_y 7] + 1.37}]
 
 # Ports
 

@@ -519,3 +519,109 @@ def test_out_starts_low_in_every_deck():
         assert ".ic v(xboard.xdut.xshift_out.q)=0 v(xboard.xdut.xshift_out.q_b)=1.08" in text
         assert text.index(".ic ") < text.index(".tran ")
 
+
+
+# AVDD steps inside a gate
+
+def test_avdd_step_inside_the_gate_and_its_return():
+    run = sequence(gates=[Gate(code=17, test=0.25, avdd_step=(2.5, -0.3)), Gate(code=17, test=0.25)])
+    avdd = gated.stimulus(run)["avdd"]
+    start = gated.FIRST_GATE
+    assert avdd.points == pytest.approx([(0.0, 3.3), (start + 2.5, 3.3), (start + 3.5, 3.0),
+                                         (start + gated.AVDD_RETURN, 3.0),
+                                         (start + gated.AVDD_RETURN + gated.AVDD_RETURN_EDGE, 3.3)])
+    assert gated.AVDD_RETURN > gated.INH_RISE
+    assert f"vavdd avdd_supply 0 pwl(0.0000n 3.3 {start + 2.5:.4f}n 3.3 {start + 3.5:.4f}n 3" in \
+        gated.deck(run, "h", "n", "t")
+
+
+def test_avdd_is_steady_without_a_step():
+    assert "vavdd avdd_supply 0 3.3\n" in gated.deck(sequence(), "h", "n", "t")
+
+
+@pytest.mark.parametrize("begin", [9.5, -0.5])
+def test_avdd_step_must_end_before_the_strobe(begin):
+    with pytest.raises(BenchError):
+        gated.stimulus(sequence(gates=[Gate(code=17, test=0.25, avdd_step=(begin, 0.3))]))
+
+
+def test_trip_levels_carry_each_search_its_step():
+    simulator = FakeSimulator({17: 0.2531})
+    gated.trip_levels(simulator, [(17, 0.25), (17, 0.25, (7.0, 0.3))], 3.3, 1.2)
+    assert [gate.avdd_step for gate in simulator.sequences[0].gates] == [None, (7.0, 0.3)]
+    with pytest.raises(BenchError):
+        gated.trip_levels(simulator, [(17,)], 3.3, 1.2)
+
+
+class SupplySimulator(FakeSimulator):
+    """Trip level of code 17 moved by static AVDD and by steps inside the gate, in V per V."""
+
+    def __init__(self, at_reset, before_strobe, static=0.01):
+        super().__init__({})
+        self.coupling = {gated.RST_FALL: at_reset, gated.STROBE - 3.0: before_strobe}
+        self.static = static
+
+    def run(self, sequence, name, temperature=None):
+        self.sequences.append(sequence)
+        results = {}
+        for index, gate in enumerate(sequence.gates):
+            trip = 0.2531 + self.static * (sequence.avdd - 3.3)
+            if gate.avdd_step is not None:
+                begin, change = gate.avdd_step
+                trip += self.coupling[begin] * change
+            results[f"bit{index}"] = sequence.dvdd if gate.test > trip else 0.0
+            results[f"decision_vss_low{index}"] = 0.0
+            results[f"decision_vss_high{index}"] = 0.0
+        return results
+
+
+def supply_figures(monkeypatch, capsys, simulator, avdd):
+    monkeypatch.setattr(command, "trim", lambda simulator, avdd, dvdd: (17, {}))
+    command.supply(simulator, {"avdd": avdd, "dvdd": 1.2})
+    figures = {}
+    for line in capsys.readouterr().out.splitlines():
+        if " = " in line:
+            name, value = line.split(" = ")
+            figures[name] = float(value)
+    return figures
+
+
+@pytest.mark.parametrize("at_reset, before_strobe, worst", [(-0.06, 0.03, 18.0), (0.03, -0.06, 18.0)])
+def test_supply_takes_the_worst_step_inside_the_gate(monkeypatch, capsys, at_reset, before_strobe, worst):
+    figures = supply_figures(monkeypatch, capsys, SupplySimulator(at_reset, before_strobe), 3.3)
+    assert figures["trip_mv"] == pytest.approx(253.1, abs=0.5)
+    assert figures["in_gate_shift_mv"] == pytest.approx(worst, abs=1.0)
+    assert figures["static_shift_mv"] == pytest.approx(3.0, abs=1.0)
+    assert figures["trip_shift_mv"] == pytest.approx(worst, abs=1.0)
+
+
+def test_supply_takes_a_static_step_that_is_worse(monkeypatch, capsys):
+    figures = supply_figures(monkeypatch, capsys, SupplySimulator(0.01, -0.01, static=0.05), 3.3)
+    assert figures["trip_shift_mv"] == pytest.approx(15.0, abs=1.0)
+
+
+@pytest.mark.parametrize("avdd, change", [(3.0, 0.3), (3.6, -0.3)])
+def test_supply_steps_only_inside_the_range(monkeypatch, capsys, avdd, change):
+    simulator = SupplySimulator(-0.06, 0.03)
+    supply_figures(monkeypatch, capsys, simulator, avdd)
+    steps = {gate.avdd_step for run in simulator.sequences for gate in run.gates} - {None}
+    assert steps == {(gated.RST_FALL, change), (gated.STROBE - 3.0, change)}
+    assert {round(run.avdd, 6) for run in simulator.sequences} == {avdd, round(avdd + change, 6)}
+
+
+def test_supply_outside_the_range_fails(monkeypatch, capsys):
+    with pytest.raises(BenchError):
+        supply_figures(monkeypatch, capsys, SupplySimulator(0.0, 0.0), 4.0)
+
+
+def test_function_keeps_transistor_logic_only_at_tt():
+    assert command.logic_view("function", "tt") == "transistors"
+    assert command.logic_view("function", "ss_cold") == "cosim"
+    assert command.logic_view("function", "ff_hot") == "cosim"
+    assert command.logic_view("gates", "tt") == "cosim"
+
+
+def test_first_gate_comes_an_off_period_after_the_load_clock():
+    waves = gated.stimulus(sequence(gates=[Gate(code=31, test=0.25)]))
+    load_clock_fall = crossings(waves["clk"], 0.6)[1]
+    assert gated.FIRST_GATE - load_clock_fall >= gated.PERIOD - gated.CLK_FALL - 1.0

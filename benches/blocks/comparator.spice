@@ -7,6 +7,7 @@ Isalt comparator block testbench
 .param t_strobe = 10n
 .param t_strobe_end = 15n
 .param t_inh_rise = 16n
+.param inh_shut = {vdd}
 .param edge = 200p
 
 * supplies
@@ -36,7 +37,7 @@ Vclk clk_src 0 dc 0 pulse(0 {vdd} {t_strobe} {edge} {edge} {t_strobe_end - t_str
 Rclk clk_src clk_h 50
 Vclkb clkb_src 0 dc {vdd} pulse({vdd} 0 {t_strobe} {edge} {edge} {t_strobe_end - t_strobe - edge} 510n)
 Rclkb clkb_src clk_hb 50
-Vinh inh_src 0 dc 0 pulse({vdd} 0 {t_inh_fall} {edge} {edge} {t_inh_rise - t_inh_fall - edge} 510n)
+Vinh inh_src 0 dc 0 pulse({inh_shut} 0 {t_inh_fall} {edge} {edge} {t_inh_rise - t_inh_fall - edge} 510n)
 Rinh inh_src inh_h 50
 
 Xdut inp inn test da db outp outn clk_h clk_hb inh_h vbp avdd_dut 0 comparator
@@ -63,6 +64,8 @@ let inn_level = @vref[dc]
 set inn_level = $&inn_level
 let dvdd_level = @vcode4[dc]
 set dvdd_level = $&dvdd_level
+let vdd_level = @vavdd[dc]
+set vdd_level = $&vdd_level
 
 * node capacitance in the track state, less the DAC's share and the 20 fF load on the outputs
 alter @iprobe_da[acmag] = 1
@@ -167,52 +170,70 @@ if hold_win < hold_lose
 end
 
 * trip point by bisection at code 10000, then at 10001 within 10 mV of it for the LSB
-* Each decision is read just before CLK falls.
-set low = -0.02
-set high = 0.02
-set steps = 14
-set pass = 0
-foreach code_level 0 $dvdd_level
-  set step = 0
-  while $step < $steps
-    let level = $inn_level + ($low + $high) / 2
-    set level = $&level
-    alterparam vinp = $level
-    alterparam code0_level = $code_level
-    rusage time
-    reset
-    tran 2p 14.9n 0 20p
-    meas tran decided_p find v(outp) at=14.8n
-    meas tran decided_n find v(outn) at=14.8n
-    meas tran inn_strobe find v(inn) at=9.9n
-    let trip_mv = ($level - inn_strobe) * 1e3
-    set trip_mv = $&trip_mv
-    let middle = ($low + $high) / 2
-    if decided_p > decided_n
-      set high = $&middle
-    else
-      set low = $&middle
+* Each decision is read just before CLK falls. The second round keeps INH low from the start, so the
+* transient begins from the operating point with the window open and reads the settled LSB.
+foreach window_open 0 1
+  if $window_open > 0
+    alterparam inh_shut = 0
+  end
+  set low = -0.02
+  set high = 0.02
+  set steps = 14
+  set pass = 0
+  foreach code_level 0 $dvdd_level
+    set step = 0
+    while $step < $steps
+      let level = $inn_level + ($low + $high) / 2
+      set level = $&level
+      alterparam vinp = $level
+      alterparam code0_level = $code_level
+      rusage time
+      reset
+      tran 2p 14.9n 0 20p
+      meas tran decided_p find v(outp) at=14.8n
+      meas tran decided_n find v(outn) at=14.8n
+      meas tran inn_strobe find v(inn) at=9.9n
+      let trip_mv = ($level - inn_strobe) * 1e3
+      set trip_mv = $&trip_mv
+      let middle = ($low + $high) / 2
+      if decided_p > decided_n
+        set high = $&middle
+      else
+        set low = $&middle
+      end
+      let step = $step + 1
+      set step = $&step
     end
-    let step = $step + 1
-    set step = $&step
+    if $pass = 0
+      let trip = ($low + $high) / 2
+      set trip = $&trip
+      set trip_mid_mv = $trip_mv
+      let bound = $trip - 0.01
+      set low = $&bound
+      let bound = $trip + 0.01
+      set high = $&bound
+      set steps = 12
+    end
+    set pass = 1
   end
-  if $pass = 0
-    let trip = ($low + $high) / 2
-    set trip = $&trip
-    set trip_mid_mv = $trip_mv
-    echo "trip_mv = $trip_mv"
-    let bound = $trip - 0.01
-    set low = $&bound
-    let bound = $trip + 0.01
-    set high = $&bound
-    set steps = 12
+  let lsb = abs($trip_mv - $trip_mid_mv)
+  if $window_open = 0
+    echo "trip_mv = $trip_mid_mv"
+    echo "trip_code17_mv = $trip_mv"
+    set lsb_mv = $&lsb
+    set trip_strobe = $trip
+  else
+    echo "trip_settled_mv = $trip_mid_mv"
+    set lsb_settled_mv = $&lsb
   end
-  set pass = 1
 end
-let lsb_mv = abs($trip_mv - $trip_mid_mv)
-echo "trip_code17_mv = $trip_mv"
-echo "lsb_mv = $&lsb_mv"
 alterparam code0_level = 0
+alterparam inh_shut = $vdd_level
+set trip = $trip_strobe
+let lsb_error = 100 * abs($lsb_mv - $lsb_settled_mv) / $lsb_settled_mv
+echo "lsb_mv = $lsb_mv"
+echo "lsb_settled_mv = $lsb_settled_mv"
+echo "lsb_strobe_error_pct = $&lsb_error"
 
 * 1 mV either side of the trip point
 set regen_1mv = 0

@@ -1,7 +1,7 @@
 Isalt level_up block bench
 
 .option method=gear reltol=1e-4
-.param tr=200p tper=40n tramp=1u
+.param tr=200p tper=40n
 
 * supplies
 vavdd avdd 0 {vdd}
@@ -18,7 +18,7 @@ cout_h out_h 0 30f
 cout_hb out_hb 0 30f
 
 * power-up without DVDD, from a neutral latch and from a latch preset either way
-vramp avdd_ramp 0 pwl(0 0 {tramp} {vdd})
+vramp avdd_ramp 0 pwl(0 0 1u {vdd})
 xneutral 0 neutral_h neutral_hb 0 avdd_ramp vss level_up
 xhigh 0 high_h high_hb 0 avdd_ramp vss level_up
 xlow 0 low_h low_hb 0 avdd_ramp vss level_up
@@ -32,12 +32,11 @@ clow_hb low_hb 0 30f
 
 .csparam avdd_half={vdd/2}
 .csparam dvdd_half={dvdd/2}
-.csparam t_end={2*tramp-1n}
-.csparam t_quiet={1.5*tramp}
+.csparam avdd_final={vdd}
 
 .control
 set num_threads=1
-save v(in) v(out_h) v(out_hb) i(vavdd) i(vdvdd) i(vramp) v(neutral_h) v(neutral_hb) v(high_h) v(high_hb) v(low_h) v(low_hb)
+save v(in) v(out_h) v(out_hb) i(vin) i(vavdd) i(vdvdd) i(vramp) v(neutral_h) v(neutral_hb) v(high_h) v(high_hb) v(low_h) v(low_hb)
 
 * delays, second period
 tran 2p 82n 0 20p
@@ -72,20 +71,131 @@ echo "idle_avdd_low_na = $&idle_avdd_low_na"
 echo "idle_dvdd_high_na = $&idle_dvdd_high_na"
 echo "idle_dvdd_low_na = $&idle_dvdd_low_na"
 
-* power-up without DVDD
-tran 0.1n 2u 0 1n uic
-meas tran neutral_h_end find v(neutral_h) at=$&t_end
-meas tran high_h_end find v(high_h) at=$&t_end
-meas tran low_h_end find v(low_h) at=$&t_end
-meas tran neutral_hb_end find v(neutral_hb) at=$&t_end
-meas tran high_hb_end find v(high_hb) at=$&t_end
-meas tran low_hb_end find v(low_hb) at=$&t_end
-let powerup_out_h_v = max(max(neutral_h_end, high_h_end), low_h_end)
-let powerup_out_hb_v = min(min(neutral_hb_end, high_hb_end), low_hb_end)
+* input load, from the charge of one rising edge
+meas tran in_charge integ i(vin) from=42n to=62n
+let in_cap_ff = abs(in_charge)/(2*dvdd_half)*1e15
+echo "in_cap_ff = $&in_cap_ff"
+
+* Hold the input low for the power-up runs. ngspice keeps a breakpoint at every corner of a pulse,
+* even a flat one, so the pulse's corners are moved beyond the longest run.
+alter @vin[pulse] = [ 0 0 1 1 1 1 10 ]
+
+* Power-up without DVDD over three ramp times. Each latch is read at the end of the ramp and once
+* more a ramp time later, when Cpor no longer conducts.
+* 1us ramp
+set ramp_time = 1e-6
+set settled_time = 1.999e-6
+alter @vramp[pwl] = [ 0 0 $ramp_time $&avdd_final ]
+tran 1e-9 2e-6 0 1e-9 uic
+meas tran neutral_h_end find v(neutral_h) at=$ramp_time
+meas tran high_h_end find v(high_h) at=$ramp_time
+meas tran low_h_end find v(low_h) at=$ramp_time
+meas tran neutral_hb_end find v(neutral_hb) at=$ramp_time
+meas tran high_hb_end find v(high_hb) at=$ramp_time
+meas tran low_hb_end find v(low_hb) at=$ramp_time
+meas tran neutral_h_settled find v(neutral_h) at=$settled_time
+meas tran high_h_settled find v(high_h) at=$settled_time
+meas tran low_h_settled find v(low_h) at=$settled_time
+meas tran neutral_hb_settled find v(neutral_hb) at=$settled_time
+meas tran high_hb_settled find v(high_hb) at=$settled_time
+meas tran low_hb_settled find v(low_hb) at=$settled_time
+meas tran ramp_idle avg i(vramp) from=1.5e-6 to=$settled_time
+let out_h_end = max(max(neutral_h_end, high_h_end), low_h_end)
+let out_h_settled = max(max(neutral_h_settled, high_h_settled), low_h_settled)
+let out_hb_end = min(min(neutral_hb_end, high_hb_end), low_hb_end)
+let out_hb_settled = min(min(neutral_hb_settled, high_hb_settled), low_hb_settled)
+let powerup_1us_out_h_v = max(out_h_end, out_h_settled)
+let powerup_1us_out_hb_v = min(out_hb_end, out_hb_settled)
+let powerup_1us_idle_na = abs(ramp_idle)*1e9
+echo "powerup_1us_out_h_end_v = $&out_h_end"
+echo "powerup_1us_out_h_settled_v = $&out_h_settled"
+echo "powerup_1us_out_hb_end_v = $&out_hb_end"
+echo "powerup_1us_out_hb_settled_v = $&out_hb_settled"
+echo "powerup_1us_out_h_v = $&powerup_1us_out_h_v"
+echo "powerup_1us_out_hb_v = $&powerup_1us_out_hb_v"
+echo "powerup_1us_idle_na = $&powerup_1us_idle_na"
+set h_1us = $&powerup_1us_out_h_v
+set hb_1us = $&powerup_1us_out_hb_v
+set idle_1us = $&powerup_1us_idle_na
+
+* 1ms ramp
+set ramp_time = 1e-3
+set settled_time = 1.999e-3
+alter @vramp[pwl] = [ 0 0 $ramp_time $&avdd_final ]
+tran 1e-6 2e-3 0 1e-6 uic
+meas tran neutral_h_end find v(neutral_h) at=$ramp_time
+meas tran high_h_end find v(high_h) at=$ramp_time
+meas tran low_h_end find v(low_h) at=$ramp_time
+meas tran neutral_hb_end find v(neutral_hb) at=$ramp_time
+meas tran high_hb_end find v(high_hb) at=$ramp_time
+meas tran low_hb_end find v(low_hb) at=$ramp_time
+meas tran neutral_h_settled find v(neutral_h) at=$settled_time
+meas tran high_h_settled find v(high_h) at=$settled_time
+meas tran low_h_settled find v(low_h) at=$settled_time
+meas tran neutral_hb_settled find v(neutral_hb) at=$settled_time
+meas tran high_hb_settled find v(high_hb) at=$settled_time
+meas tran low_hb_settled find v(low_hb) at=$settled_time
+meas tran ramp_idle avg i(vramp) from=1.5e-3 to=$settled_time
+let out_h_end = max(max(neutral_h_end, high_h_end), low_h_end)
+let out_h_settled = max(max(neutral_h_settled, high_h_settled), low_h_settled)
+let out_hb_end = min(min(neutral_hb_end, high_hb_end), low_hb_end)
+let out_hb_settled = min(min(neutral_hb_settled, high_hb_settled), low_hb_settled)
+let powerup_1ms_out_h_v = max(out_h_end, out_h_settled)
+let powerup_1ms_out_hb_v = min(out_hb_end, out_hb_settled)
+let powerup_1ms_idle_na = abs(ramp_idle)*1e9
+echo "powerup_1ms_out_h_end_v = $&out_h_end"
+echo "powerup_1ms_out_h_settled_v = $&out_h_settled"
+echo "powerup_1ms_out_hb_end_v = $&out_hb_end"
+echo "powerup_1ms_out_hb_settled_v = $&out_hb_settled"
+echo "powerup_1ms_out_h_v = $&powerup_1ms_out_h_v"
+echo "powerup_1ms_out_hb_v = $&powerup_1ms_out_hb_v"
+echo "powerup_1ms_idle_na = $&powerup_1ms_idle_na"
+set h_1ms = $&powerup_1ms_out_h_v
+set hb_1ms = $&powerup_1ms_out_hb_v
+set idle_1ms = $&powerup_1ms_idle_na
+
+* 10ms ramp
+set ramp_time = 1e-2
+set settled_time = 1.999e-2
+alter @vramp[pwl] = [ 0 0 $ramp_time $&avdd_final ]
+tran 1e-5 2e-2 0 1e-5 uic
+meas tran neutral_h_end find v(neutral_h) at=$ramp_time
+meas tran high_h_end find v(high_h) at=$ramp_time
+meas tran low_h_end find v(low_h) at=$ramp_time
+meas tran neutral_hb_end find v(neutral_hb) at=$ramp_time
+meas tran high_hb_end find v(high_hb) at=$ramp_time
+meas tran low_hb_end find v(low_hb) at=$ramp_time
+meas tran neutral_h_settled find v(neutral_h) at=$settled_time
+meas tran high_h_settled find v(high_h) at=$settled_time
+meas tran low_h_settled find v(low_h) at=$settled_time
+meas tran neutral_hb_settled find v(neutral_hb) at=$settled_time
+meas tran high_hb_settled find v(high_hb) at=$settled_time
+meas tran low_hb_settled find v(low_hb) at=$settled_time
+meas tran ramp_idle avg i(vramp) from=1.5e-2 to=$settled_time
+let out_h_end = max(max(neutral_h_end, high_h_end), low_h_end)
+let out_h_settled = max(max(neutral_h_settled, high_h_settled), low_h_settled)
+let out_hb_end = min(min(neutral_hb_end, high_hb_end), low_hb_end)
+let out_hb_settled = min(min(neutral_hb_settled, high_hb_settled), low_hb_settled)
+let powerup_10ms_out_h_v = max(out_h_end, out_h_settled)
+let powerup_10ms_out_hb_v = min(out_hb_end, out_hb_settled)
+let powerup_10ms_idle_na = abs(ramp_idle)*1e9
+echo "powerup_10ms_out_h_end_v = $&out_h_end"
+echo "powerup_10ms_out_h_settled_v = $&out_h_settled"
+echo "powerup_10ms_out_hb_end_v = $&out_hb_end"
+echo "powerup_10ms_out_hb_settled_v = $&out_hb_settled"
+echo "powerup_10ms_out_h_v = $&powerup_10ms_out_h_v"
+echo "powerup_10ms_out_hb_v = $&powerup_10ms_out_hb_v"
+echo "powerup_10ms_idle_na = $&powerup_10ms_idle_na"
+set h_10ms = $&powerup_10ms_out_h_v
+set hb_10ms = $&powerup_10ms_out_hb_v
+set idle_10ms = $&powerup_10ms_idle_na
+
+* worst over the three ramps
+let powerup_out_h_v = max(max($h_1us, $h_1ms), $h_10ms)
+let powerup_out_hb_v = min(min($hb_1us, $hb_1ms), $hb_10ms)
+let powerup_idle_na = max(max($idle_1us, $idle_1ms), $idle_10ms)
 echo "powerup_out_h_v = $&powerup_out_h_v"
 echo "powerup_out_hb_v = $&powerup_out_hb_v"
-meas tran ramp_idle avg i(vramp) from=$&t_quiet to=$&t_end
-let powerup_idle_na = abs(ramp_idle)*1e9
 echo "powerup_idle_na = $&powerup_idle_na"
 rusage time
 .endc

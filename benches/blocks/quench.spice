@@ -3,22 +3,29 @@ Isalt quench block bench
 .option method=gear reltol=1e-4
 .param vtest=0.25 dummy_on=1 vstep=10m
 .param t0=1n tr=200p trst=2.5n tinh=0.5n tinh_rise=16n
+.param step=0 t_step=100n
 
 * supplies and test level
 vavdd avdd 0 {vdd}
 vvss vss 0 0
 vtest test 0 {vtest}
 
+* the gated cell's own AVDD, with a 1 ns step
+vstep avdd_gate avdd pwl(0 0 {t_step} 0 {t_step+1n} {step})
+
 * one gate as level_up delivers it, 200 ps edges through 50 ohm
+* RST_HB and INH_HB are high through the hold and follow the gated cell's AVDD there.
 vrst rst_src 0 pwl(0 0 {t0} 0 {t0+tr} {vdd} {t0+trst} {vdd} {t0+trst+tr} 0)
-vrstb rstb_src 0 pwl(0 {vdd*dummy_on} {t0} {vdd*dummy_on} {t0+tr} 0 {t0+trst} 0 {t0+trst+tr} {vdd*dummy_on})
-vinhb inhb_src 0 pwl(0 0 {t0+tinh} 0 {t0+tinh+tr} {vdd} {t0+tinh_rise} {vdd} {t0+tinh_rise+tr} 0)
+vrstb rstb_level 0 pwl(0 {dummy_on} {t0} {dummy_on} {t0+tr} 0 {t0+trst} 0 {t0+trst+tr} {dummy_on})
+vinhb inhb_level 0 pwl(0 0 {t0+tinh} 0 {t0+tinh+tr} 1 {t0+tinh_rise} 1 {t0+tinh_rise+tr} 0)
+brstb rstb_src 0 v=v(rstb_level)*v(avdd_gate)
+binhb inhb_src 0 v=v(inhb_level)*v(avdd_gate)
 rrst rst_src rst_h 50
 rrstb rstb_src rst_hb 50
 rinhb inhb_src inh_hb 50
 
 * gated cell, 330 fF for the SPAD junction, comparator input and wiring
-xgate anode test rst_h rst_hb inh_hb avdd vss quench
+xgate anode test rst_h rst_hb inh_hb avdd_gate vss quench
 cload anode 0 330f
 
 * armed copy with its anode forced
@@ -33,6 +40,10 @@ xreset reset_probe test avdd vss avdd avdd vss quench
 .csparam t_rst_fall={t0+trst}
 .csparam t_after={t0+trst+tr+0.5n}
 .csparam vstep_c={vstep}
+.csparam t_strobe={t0+10n}
+.csparam t_late={t0+7n}
+.csparam t_idle={t0+30n}
+.csparam vdd_c={vdd}
 
 .control
 set num_threads=1
@@ -103,6 +114,77 @@ meas tran anode_before find v(anode) at=$&t_rst_fall
 meas tran anode_after find v(anode) at=$&t_after
 let injection_nodummy_mv = (anode_after - anode_before)*1e3
 echo "injection_nodummy_mv = $&injection_nodummy_mv"
+
+* 300 mV AVDD steps inside the gate with TEST = 0, against the same run without a step
+* A step that would leave 3.0 to 3.6 V is skipped. Charge coupled onto the held anode stays, so
+* the step at RST falling counts as much as the one that ends 2 ns before the strobe.
+alterparam dummy_on=1
+alterparam step=0
+rusage time
+reset
+tran 5p 11.2n 0 20p
+meas tran anode_quiet find v(anode) at=$&t_strobe
+set anode_quiet = $&anode_quiet
+set anode_step_mv = 0
+set step_cases = 0
+foreach amplitude 0.3 -0.3
+  let avdd_stepped = vdd_c + $amplitude
+  if avdd_stepped < 2.999 | avdd_stepped > 3.601
+    continue
+  end
+  foreach late 0 1
+    if $late
+      alterparam t_step=$&t_late
+    else
+      alterparam t_step=$&t_rst_fall
+    end
+    if $amplitude > 0 & $late
+      set figure = anode_step_up_late_mv
+    end
+    if $amplitude > 0 & not $late
+      set figure = anode_step_up_rst_mv
+    end
+    if $amplitude < 0 & $late
+      set figure = anode_step_down_late_mv
+    end
+    if $amplitude < 0 & not $late
+      set figure = anode_step_down_rst_mv
+    end
+    alterparam step=$amplitude
+    reset
+    tran 5p 11.2n 0 20p
+    meas tran anode_stepped find v(anode) at=$&t_strobe
+    let moved_mv = (anode_stepped - $anode_quiet)*1e3
+    echo "$figure = $&moved_mv"
+    let moved_abs = abs(moved_mv)
+    if moved_abs > $anode_step_mv
+      set anode_step_mv = $&moved_abs
+    end
+    let step_cases = $step_cases + 1
+    set step_cases = $&step_cases
+  end
+end
+if $step_cases < 2
+  echo "error: fewer than two AVDD step cases ran"
+  quit 1
+end
+echo "anode_step_mv = $anode_step_mv"
+
+* quench gate filter, 63% of an AVDD step after the gate
+set step_amplitude = 0.3
+if vdd_c > 3.301
+  set step_amplitude = -0.3
+end
+alterparam step=$step_amplitude
+alterparam t_step=$&t_idle
+rusage time
+reset
+tran 1n 2.5u 0 5n
+meas tran gate_before find v(xgate.quench_gate) at=$&t_idle
+let gate_target = gate_before + 0.632*$step_amplitude
+meas tran t_gate when v(xgate.quench_gate)=$&gate_target cross=1 from=$&t_idle
+let quench_gate_filter_ns = (t_gate - t_idle - 0.5n)*1e9
+echo "quench_gate_filter_ns = $&quench_gate_filter_ns"
 rusage time
 .endc
 .end

@@ -4,7 +4,7 @@
 .param avdd_step = {vdd > 3.45 ? -0.3 : 0.3}
 
 * supplies, AVDD ramped from zero to show the bias starting by itself
-VAVDD avdd 0 pwl(0 0 200n {vdd} 5u {vdd} 5.1u {vdd + avdd_step})
+VAVDD avdd 0 pwl(0 0 200n {vdd} 9u {vdd} 9.1u {vdd + avdd_step})
 VIDD avdd avdd_dut 0
 
 XDUT da db vbp code4 code3 code2 code1 code0 avdd_dut 0 trim_dac
@@ -15,16 +15,18 @@ VTAIL tail 0 1.5
 
 * pair drains held at 1.0 V
 * DA moves to 0.8 V and 1.3 V at full scale, then both nodes get a 100 mV trapezoid
-VDA da 0 pwl(0 1 3u 1 3.01u 0.8 3.25u 0.8 3.26u 1.3 3.49u 1.3 3.5u 1
-+ 4.2u 1 4.205u 1.1 4.21u 1.1 4.215u 1)
-VDB db 0 pwl(0 1 4.5u 1 4.505u 1.1 4.51u 1.1 4.515u 1)
+* Each level is held for 1.2 us, because VBN takes a few hundred ns to recover from the step through
+* the sinks' gate-drain capacitance, and a shorter hold reads that recovery as output conductance.
+VDA da 0 pwl(0 1 5u 1 5.01u 0.8 6.25u 0.8 6.26u 1.3 7.49u 1.3 7.5u 1
++ 8.2u 1 8.205u 1.1 8.21u 1.1 8.215u 1)
+VDB db 0 pwl(0 1 8.5u 1 8.505u 1.1 8.51u 1.1 8.515u 1)
 
-* code 00000, 00001 at 1 us, 11111 at 2 us, 10000 at 3.6 us
-VCODE0 code0_drive 0 pwl(0 0 1u 0 1.0002u {dvdd} 3.6u {dvdd} 3.6002u 0)
-VCODE1 code1_drive 0 pwl(0 0 2u 0 2.0002u {dvdd} 3.6u {dvdd} 3.6002u 0)
-VCODE2 code2_drive 0 pwl(0 0 2u 0 2.0002u {dvdd} 3.6u {dvdd} 3.6002u 0)
-VCODE3 code3_drive 0 pwl(0 0 2u 0 2.0002u {dvdd} 3.6u {dvdd} 3.6002u 0)
-VCODE4 code4_drive 0 pwl(0 0 2u 0 2.0002u {dvdd})
+* code 00000, 00001 at 3 us, 11111 at 4 us, 10000 at 7.6 us
+VCODE0 code0_drive 0 pwl(0 0 3u 0 3.0002u {dvdd} 7.6u {dvdd} 7.6002u 0)
+VCODE1 code1_drive 0 pwl(0 0 4u 0 4.0002u {dvdd} 7.6u {dvdd} 7.6002u 0)
+VCODE2 code2_drive 0 pwl(0 0 4u 0 4.0002u {dvdd} 7.6u {dvdd} 7.6002u 0)
+VCODE3 code3_drive 0 pwl(0 0 4u 0 4.0002u {dvdd} 7.6u {dvdd} 7.6002u 0)
+VCODE4 code4_drive 0 pwl(0 0 4u 0 4.0002u {dvdd})
 RCODE0 code0_drive code0 50
 RCODE1 code1_drive code1 50
 RCODE2 code2_drive code2 50
@@ -35,31 +37,37 @@ RCODE4 code4_drive code4 50
 set num_threads=1
 save i(VIDD) i(VTAIL) i(VDA) i(VDB)
 save v(vbp)
-tran 0.5n 6u 0 1n
+tran 0.5n 10u 0 1n
 
 let sink_a = -i(VDA)
 let sink_b = -i(VDB)
 
 * settled currents
-meas tran tail avg i(VTAIL) from=0.8u to=0.95u
-meas tran supply avg i(VIDD) from=0.8u to=0.95u
-meas tran zero avg sink_a from=0.8u to=0.95u
-meas tran unit avg sink_a from=1.8u to=1.95u
-meas tran full avg sink_a from=2.8u to=2.95u
-meas tran full_low avg sink_a from=3.15u to=3.24u
-meas tran full_high avg sink_a from=3.4u to=3.48u
-meas tran mid avg sink_a from=4.0u to=4.15u
-meas tran pedestal avg sink_b from=4.0u to=4.15u
+meas tran tail avg i(VTAIL) from=2.8u to=2.95u
+meas tran supply avg i(VIDD) from=2.8u to=2.95u
+meas tran zero avg sink_a from=2.8u to=2.95u
+meas tran unit avg sink_a from=3.8u to=3.95u
+meas tran full avg sink_a from=4.8u to=4.95u
+meas tran full_low avg sink_a from=6.15u to=6.24u
+meas tran full_high avg sink_a from=7.4u to=7.48u
+meas tran mid avg sink_a from=8u to=8.15u
+meas tran pedestal avg sink_b from=8u to=8.15u
 * The bias resistor's current follows VBP, so the bias step is read at the pin and not from a device,
 * whose name the extracted netlist does not keep.
-meas tran bias_before avg v(vbp) from=4.8u to=4.95u
-meas tran bias_after avg v(vbp) from=5.8u to=5.95u
+meas tran bias_before avg v(vbp) from=8.8u to=8.95u
+meas tran bias_after avg v(vbp) from=9.8u to=9.95u
 
 * drain capacitance from the up and down ramps (20 V/us), which cancels the output conductance
-meas tran da_up avg sink_a from=4.2u to=4.205u
-meas tran da_down avg sink_a from=4.21u to=4.215u
-meas tran db_up avg sink_b from=4.5u to=4.505u
-meas tran db_down avg sink_b from=4.51u to=4.515u
+meas tran da_up avg sink_a from=8.2u to=8.205u
+meas tran da_down avg sink_a from=8.21u to=8.215u
+meas tran db_up avg sink_b from=8.5u to=8.505u
+meas tran db_down avg sink_b from=8.51u to=8.515u
+
+* bias settling after power-up, the pedestal's current within 1% of its final value
+* AVDD reaches its level at 200 ns. A run still outside 1% at 2.95 us prints no number, so its row fails.
+let settle_error = abs(sink_b / pedestal - 1)
+meas tran settled_at when settle_error=0.01 cross=last from=0 to=2.95u
+meas tran error_end find settle_error at=2.95u
 
 let tail_ua = tail * 1e6
 let static_ua = supply * 1e6
@@ -90,6 +98,12 @@ echo "da_rout_mohm = $&da_rout_mohm"
 echo "sink_range_pct = $&sink_range_pct"
 echo "da_ff = $&da_ff"
 echo "db_ff = $&db_ff"
+if error_end < 0.01
+  let bias_settle_us = (settled_at - 200n) * 1e6
+  echo "bias_settle_us = $&bias_settle_us"
+else
+  echo "bias_settle_us = unsettled"
+end
 rusage time
 .endc
 

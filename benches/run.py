@@ -1,0 +1,86 @@
+#!/usr/bin/env python3
+"""make run: the macro at tt, trimmed at 27 C, then one short gate sequence at each overvoltage."""
+import os
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+from command import bits_of  # noqa: E402
+from gated import ROOT, BREAKDOWN, BenchError, Gate, Sequence, Simulator, trim, wrong_bits  # noqa: E402
+
+FOLDER = ROOT / "build" / "run"
+LOGIC = "cosim"
+AVDD, DVDD, TEMPERATURE = 3.3, 1.2, 27
+
+# typical models, as the sign-off's tt corner
+MODELS = ROOT / "build" / "run" / "header.spice"
+CORNER_LIBRARIES = [("cornerMOSlv.lib", "mos_tt"), ("cornerMOShv.lib", "mos_tt"), ("cornerRES.lib", "res_typ"),
+                    ("cornerCAP.lib", "cap_typ"), ("cornerHBT.lib", "hbt_typ"), ("cornerDIO.lib", "dio_tt")]
+
+# drawn blocks from their extracted layouts, the others from their schematics
+CELL_NETLISTS = ["build/merged/quench.spice", "build/merged/comparator.spice", "build/merged/trim_dac.spice",
+                 "build/cells/level_up.spice", "build/cells/level_down.spice"]
+
+GATES = [Gate(4.0, 1), Gate(None, 0), Gate(9.0, 1), Gate(None, 0)]
+
+
+def write_header(path):
+    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    lines = ["* tt"] + [f".lib {models / library} {section}" for library, section in CORNER_LIBRARIES]
+    lines += [f".include {models / 'sg13g2_bondpad.lib'}", f".temp {TEMPERATURE}", f".param vdd={AVDD}",
+              f".param dvdd={DVDD}"]
+    for line in lines[1:-3]:
+        if not Path(line.split()[1]).is_file():
+            raise BenchError(f"missing model file {line.split()[1]}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def write_netlist(path):
+    parts = []
+    for name in CELL_NETLISTS:
+        netlist = ROOT / name
+        if not netlist.is_file():
+            raise BenchError(f"missing {name}; make all builds it")
+        parts.append(netlist.read_text())
+    path.write_text("\n".join(parts))
+
+
+def say(start, text):
+    print(f"{time.time() - start:5.0f} s  {text}", flush=True)
+
+
+def gate_sequence(code, overvoltage, start):
+    simulator = Simulator(FOLDER / f"function_{overvoltage:g}V", MODELS, FOLDER / "cells.spice", TEMPERATURE,
+                          LOGIC)
+    sequence = Sequence(gates=GATES, avdd=AVDD, dvdd=DVDD, cathode=BREAKDOWN + overvoltage, load_code=code)
+    bits = bits_of(simulator.run(sequence, "gates"), len(GATES), DVDD)
+    wrong = wrong_bits([gate.expected for gate in GATES], bits)
+    say(start, f"gates at {overvoltage:g} V overvoltage (avalanche at 4 ns, dark, avalanche at 9 ns, dark): "
+               f"bits {bits}, {wrong} wrong")
+    return wrong
+
+
+def main():
+    start = time.time()
+    try:
+        FOLDER.mkdir(parents=True, exist_ok=True)
+        write_header(MODELS)
+        write_netlist(FOLDER / "cells.spice")
+        print(f"Isalt at tt (AVDD {AVDD} V, DVDD {DVDD} V, {TEMPERATURE} C), trim logic co-simulated in Icarus "
+              f"behind kit cells at its pins, runs in {FOLDER.relative_to(ROOT)}", flush=True)
+        code, _ = trim(Simulator(FOLDER / "trim", MODELS, FOLDER / "cells.spice", TEMPERATURE, LOGIC), AVDD, DVDD)
+        say(start, f"trim search at 27 C, TEST at 0.25 V, 6 gates: code {code:05b}")
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            wrong = sum(pool.map(lambda overvoltage: gate_sequence(code, overvoltage, start), (0.5, 1.5)))
+    except BenchError as error:
+        print(f"run: {error}", file=sys.stderr)
+        return 1
+    print(f"code {code:05b}, {wrong} wrong bits of {2 * len(GATES)}", flush=True)
+    return 1 if wrong else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

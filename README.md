@@ -38,7 +38,7 @@ finding is in [doc/design_review.rst](doc/design_review.rst).
 
 | Block | File | Contents |
 |---|---|---|
-| quench | cells/quench.sch, layout/quench.tcl | reset hv nMOS ANODE to TEST (4 um), half-width dummy on RST_HB, inhibit hv pMOS, passive quench of six 10 um segments with an enable (about 650 kohm) |
+| quench | cells/quench.sch, layout/quench.tcl | reset hv nMOS ANODE to TEST (4 um), half-width dummy on RST_HB, inhibit hv pMOS, passive quench of six 7.5 um segments with an enable (about 490 kohm), their gates on AVDD through a 150 ns filter to TEST |
 | comparator | cells/comparator.sch, layout/comparator.tcl | 125 uA pMOS tail of 100 units that conducts only while INH_H is low, pMOS pair (12/0.5 um), cross-coupled latch, reset nMOS, 2.3 pF VREF filter MIM to TEST |
 | trim_dac | cells/trim_dac.sch, layout/trim_dac.tcl | the one bias branch (rppd and a pMOS diode), 31 unit sinks of 0.625 uA on DA switched by CODE, 15.5 unit pedestal and a dummy on DB |
 | level_up | cells/level_up.sch | DVDD to AVDD latch shifter that powers up inhibited without DVDD |
@@ -180,8 +180,10 @@ gives one count in 5,000 gates of 10 ns.
 
 Two commands do all the set-up on a fresh machine of this kind:
 
-- `make run` netlists the cells, synthesises the trim logic and runs the function bench at tt, then prints
-  the code that the trim found and the bits of each gate.
+- `make run` netlists the cells, draws and extracts the layouts, synthesises the trim logic, and then runs
+  the macro at tt with the trim logic co-simulated (benches/run.py): the trim search at 27 C, then four
+  gates at 0.5 V and at 1.5 V overvoltage side by side. It prints a line as each deck ends, with the code
+  that the trim found or the bits of each gate, and exits non-zero on a wrong bit.
 - `make test` builds everything, runs the tests of our measurement code (pytest) and then `signoff run` whole
   on each configuration in signoff/.
 
