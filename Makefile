@@ -95,7 +95,7 @@ CROSSINGS := sf_avdd_high,sf_avdd_low,fs_avdd_high,fs_avdd_low,ff_hot_low,ss_hot
 CROSSING_BENCHES := quench comparator trim_dac level_up level_down
 
 # Block benches at every crossing of benches/crossings.toml, then the function bench at ss_hot_low
-# (about 12 CPU minutes). The result is kept in doc/records/crossings.txt, a failure too.
+# (about 13 CPU minutes). The result is kept in doc/records/crossings.txt, a failure too.
 crossings: all
 	@mkdir -p doc/records
 	signoff sim -j 4 --out build/signoff/crossings benches/crossings.toml $(CROSSING_BENCHES) \

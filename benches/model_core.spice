@@ -18,7 +18,7 @@ rinh inh_drive inh 50
 rclk clk_drive clk 50
 
 * control inputs to AVDD as in the macro
-xinh_invert inh_b inh dvdd 0 sg13g2_inv_1
+xinh_invert inh_b inh dvdd 0 sg13g2_inv_4
 xshift_inh inh_b inh_hb inh_h dvdd avdd 0 level_up
 xshift_rst rst rst_h rst_hb dvdd avdd 0 level_up
 xshift_clk clk clk_h clk_hb dvdd avdd 0 level_up

@@ -163,32 +163,36 @@ commit. The gate is therefore 9.2 to 9.3 ns long at 0.5 V overvoltage and about 
 Trim procedure
 --------------
 
-The tester holds the cathode 1 V below breakdown, drives TEST to 0.25 V, raises CAL and runs normal gates.
-The first falling CLK edge with CAL high loads 10000, whatever code was loaded before, and each of the next
-five decides one bit from the MSB down. DONE rises after six gates, 3.06 us at the standard period. The
-tester reads CODE and stores it. In use it returns TEST to ground, ramps the cathode to breakdown plus the
-overvoltage while the SPAD is inhibited, and loads the stored code with LOAD. LOAD may stay high, since it
-loads the same code on every falling CLK edge.
+The tester waits at least 1.5 us after AVDD reaches its level, holds the cathode 1 V below breakdown,
+drives TEST to 0.25 V, raises CAL and runs normal gates. The wait covers the DAC's bias, which settles to
+1% in 0.64 to 0.95 us over the corners and crossings (trim_dac bench). The first falling CLK edge with CAL
+high loads 10000, whatever code was loaded before, and each of the next five decides one bit from the MSB
+down. DONE rises after six gates, 3.06 us at the standard period. The tester reads CODE and stores it. In
+use it returns TEST to ground, ramps the cathode to breakdown plus the overvoltage while the SPAD is
+inhibited, and loads the stored code with LOAD. LOAD may stay high, since it loads the same code on every
+falling CLK edge. A gate that follows a change of code must come at the standard period or later, since
+the DAC takes hundreds of ns to settle after its code changes: a gate 26 ns after a change from 10000 to
+11111 read its trip point 5 mV high (development run, tt).
 
-A higher code draws more current from the anode side of the pair and lowers the trip point. The curve is
-not linear: the DAC's switched-off units still draw current at the strobe while their floating sources
-charge, and that lifts the sinks' common gate line. Within 12 mV of VREF the steps are 0.9 to 7.3 mV,
-and the largest, 10.6 to 14.6 mV, lie between codes 3 and 4 and between 7 and 8. The trim range is
-+76 to -41 mV around VREF at tt (trip point from 326 mV at code 0 to 209 mV at code 31), +65 to -34 mV
-at ss_cold and +91 to -53 mV at ff_hot (model, make model-records, doc/records/model_codes.txt).
+A higher code draws more current from the anode side of the pair and lowers the trip point, in steps of
+2.0 to 3.2 mV at tt, 2.0 to 2.2 mV at ss_cold and 2.6 to 3.6 mV at ff_hot. The trim range is +49 to
+-29 mV around VREF at tt (trip point from 299 mV at code 0 to 221 mV at code 31), +43 to -23 mV at
+ss_cold and +59 to -37 mV at ff_hot (model, make model-records, doc/records/model_codes.txt). The range
+is not centred on VREF, because the reset's injection leaves the anode about 8 mV below TEST and the
+window's opening lifts VREF by about 2 mV, so the nominal circuit trims to code 20 or 21.
 
 .. image:: trip_code.png
 
-The residual offset after trim is budgeted as follows, against the ±25 mV of the specification, with one
-step of the codes within 12 mV of VREF for the quantisation.
+The residual offset after trim is budgeted as follows, against the ±25 mV of the specification, with the
+largest step of the codes within 12 mV of VREF at any corner for the quantisation.
 
 .. list-table::
    :header-rows: 1
 
    * - Term
      - mV
-   * - Quantisation, one step near mid-scale, since the search ends on one side of the balance
-     - 7.3
+   * - Quantisation, one step near VREF, since the search ends on one side of the balance
+     - 3.6
    * - Drift of the trim step from 27 C to either end of the range, at full correction
      - 5.5
    * - Search error from noise and kickback
@@ -198,9 +202,8 @@ step of the codes within 12 mV of VREF for the quantisation.
    * - Bounce at the strobe that differs between the search and use
      - 5
    * - Margin
-     - 2.2
+     - 5.9
 
-The steps between codes 3 and 4 and between 7 and 8 are reached only by offsets beyond -26 mV.
 Over 1,000 offsets drawn from the model's spread (4.3 mV sigma, against 5.2 to 5.9 mV over the sign-off's
 20 mismatch runs), every trim ended within ±25 mV at -20 C and 85 C, the worst at 8.5 mV (model, make
 model-records at tt, doc/records/model_temperature.txt).
@@ -208,11 +211,14 @@ model-records at tt, doc/records/model_temperature.txt).
 Supplies and sequencing
 -----------------------
 
-Apply AVDD and DVDD in either order, then the cathode bias, and remove them in the reverse order. With
-DVDD absent the level shifters hold the SPAD inhibited and the reset switch open, so no current flows from
-AVDD to TEST. While AVDD is up, the cathode must stay no lower than AVDD less 0.2 V until its bias is
-applied, because the inhibited anode sits at AVDD and would otherwise forward-bias the junction through the
-inhibit switch (366 uA with the cathode at 0 V in a first version of the powerup bench at tt).
+Apply AVDD and DVDD in either order, then the cathode bias, and remove them in the reverse order. With DVDD
+absent the level shifters hold the SPAD inhibited and the reset switch open, so no current flows from AVDD
+to TEST. AVDD may rise over anything from 1 us to 10 ms while DVDD is absent, which the level_up bench
+covers at every corner and crossing, reading the state at the ramp's end and a ramp time later. Development
+runs with one latch pull-up drawn 2.6 um wide instead of 1.5 um held the state on ramps up to 10 s at every
+corner. While AVDD is up, the cathode must stay no lower than AVDD less 0.2 V until its bias is applied,
+because the inhibited anode sits at AVDD and would otherwise forward-bias the junction through the inhibit
+switch (366 uA with the cathode at 0 V in a first version of the powerup bench at tt).
 
 SPAD assumed
 ------------

@@ -131,6 +131,13 @@ Power-up state on slow AVDD ramps
    over 1 us, 1 ms and 10 ms with DVDD absent, from a neutral latch and from latches preset either way,
    and reads each at the ramp's end and a ramp time later.
 
+Inhibit released later after the level_up resize
+   After level_up was resized for its slow edge, the release of the inhibit through the INH inverter
+   came 0.07 ns later at ss_hot_low, and at ss_cold the earliest photon that read 1 at 0.5 V moved from
+   1.0 to 1.05 ns (make window), past the gates bench's first avalanche at 1.0 ns. The inverter that
+   drives level_up's 58 fF input from INH is now sg13g2_inv_4 instead of inv_1, and the earliest photon
+   at ss_cold is back at 1.0 ns (window bench, ss_cold), where it was before the repairs.
+
 Benches and flow
 ----------------
 

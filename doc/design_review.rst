@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before any design work by reviewers who had no part in it. They worked concrete cases
 through it and reported eleven faults, each with its failing case, and the plan was fixed before the first
 cut. A second reading of the plan added three cases on bounce and on the trip measurement (rows 12 to 14),
-and the cost of the first cut's sign-off is row 15. Rows 16 to 19 came with the drawn core, and rows 20
-to 25 with the model, the trim logic's benches and its flow. The table keeps each finding with the fix as it is built
+and the cost of the first cut's sign-off is row 15. Rows 16 to 19 came with the drawn core, rows 20
+to 25 with the model, the trim logic's benches and its flow, and rows 26 to 30 with the repairs after
+the drawn core. The table keeps each finding with the fix as it is built
 and the run that covers it. Runs are named as
 bench and corner; "every corner" means tt, ss_cold and ff_hot in the sign-off run.
 
@@ -231,6 +232,45 @@ bench and corner; "every corner" means tt, ss_cold and ff_hot in the sign-off ru
        as the same decks grew slower through the day (trim 75.2 to 91.2 CPU minutes). Not mended here.
      - the CI run time in the README
 
+   * - 26
+     - A 300 mV AVDD step with a 1 ns edge inside the gate moved the trimmed trip point by -22 mV at
+       ss_cold (at RST falling) while the supply bench, which compared static levels only, read 0.5 mV.
+       The quench segments' gates on AVDD gave -17 mV of it.
+     - Misses a row with the bench passing
+     - The supply bench's figure is the worst of the static steps and of an in-gate step in each direction
+       that the range allows, at RST falling and ending 2 ns before the strobe. The segments' gates sit on
+       QUENCH_GATE, 177 kohm from AVDD with 780 fF of MIM to TEST (125 to 188 ns).
+     - supply bench at every corner; quench bench's quench_gate_filter and quench_avdd_step rows
+   * - 27
+     - VBN was lifted at the window's opening, so the LSB at the strobe was 3.4 to 4.6 mV against 2.0 to
+       2.9 mV settled and depended on the time from INH falling to the strobe.
+     - Largest residual term
+     - A clamp holds DA at 0.2 to 0.4 V while the window is shut and 3.5 pF of MOS capacitance sits on VBN.
+       A cascode on the sinks was tried first and left the unit current 36% high (notes). The decks run
+       their first gate an off period after the load clock.
+     - comparator bench's comparator_lsb_at_strobe row (6.8 to 9.7%) at every corner; model bench
+   * - 28
+     - The quench added 40.8 fF to ANODE at fs_avdd_high, and level_up took 0.62 ns at ss_hot_low (make
+       crossings), against 40 fF and 0.6 ns.
+     - Misses a block budget at a crossing
+     - Segments of 7.5 um instead of 10 um (32.4 to 34.4 fF). level_up's latch is asymmetric at the old
+       input load (0.56 ns), and its input load is a row.
+     - make crossings (doc/records/crossings.txt); level_up_input_load row
+   * - 29
+     - The whole run took 194 to 229 CPU minutes, and with the model, its fault, the flow and the supply
+       bench's steps a machine with 2 cores would need about 105 of CI's 120 minutes.
+     - Budget
+     - The gate decks integrate with a charge tolerance of 1e-13 C (40 to 48% off a search, the same trip
+       levels to 0.25 mV), and the function bench co-simulates the trim logic at ss_cold and ff_hot (624 s
+       of CPU at ss_cold before, 76 s after). Measured before and after on the same search.
+     - the CI log and the README's run time table
+   * - 30
+     - From a fresh clone make run took 658 s and printed nothing of its own until the end.
+     - First use
+     - make run runs benches/run.py: the trim search and two four-gate sequences side by side at tt with the
+       logic co-simulated, a line as each deck ends, about 100 s after the build.
+     - make run on a clean clone (README)
+
 Review of the verification plan
 -------------------------------
 
@@ -276,8 +316,69 @@ the sign-off's cost, and V3 came with the quench's layout and its planted fault.
      - Co-simulated, a deck that holds RSTN from time 0 never resets the logic, so CODE and DONE stay
        unknown and the pins' cells can sit half on, adding to the supply current rows.
      - Blocks a row
-     - Function, power and powerup keep every cell as transistors. A co-simulated deck pulses RSTN from
+     - Function at tt, power and powerup keep every cell as transistors. A co-simulated deck pulses RSTN from
        inactive and fails unless the logic's outputs are known, CODE and DONE sit at valid levels, DONE is
        low and any loaded code is in place before its first gate.
      - tests/test_gated.py (unknown output, half level, DONE high, wrong code); every co-simulated run
+
+Review of the repairs
+---------------------
+
+The plan for the five repairs above (rows 26 to 30) was read by one reviewer who had no part in it, looking
+for ways in which the repairs fail at limits, errors and mode changes. Each finding was fixed in the plan
+before the work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - R1
+     - A step 2 ns before the strobe is not the worst case, because charge coupled onto the held anode stays
+       there: a 20 ns quench-gate filter lets about 2 mV through at 7 ns but about 4 mV for a step at RST
+       falling. The reset dummy's channel, whose gate RST_HB sits at AVDD through the hold, is a further
+       path of a few mV that no filter reaches.
+     - Bench could pass with the fault
+     - The supply bench steps AVDD at RST falling and ending 2 ns before the strobe, in each direction the
+       range allows. The filter takes 125 to 188 ns. On the quench alone the reset dummy gives 3.5 to
+       3.9 mV and every other path under 1 mV, and in the macro the level shifters' outputs give about
+       6 mV at ff_hot (notes).
+     - supply bench at every corner; quench_avdd_step row
+   * - R2
+     - A filter capacitor returned to VSS would follow the VSS-to-TEST bounce (up to 100 mV before the
+       strobe), about 5 mV onto the anode through the gates' 20 fF, and differently in the search and in
+       use.
+     - Moves the fault into the bounce rows
+     - The filter MIM returns to TEST with its bottom plate there, as Cref does.
+     - bounce bench at every corner (bounce_immunity, bounce_vss_excursion); residual_offset
+   * - R3
+     - A VBN MIM over the array fits about 6 pF where 15% needs 7 to 8 pF, its plate over DA and DB adds 20
+       to 40 fF to each drain (35 fF once pushed the 1 mV decision to 3.14 ns at ss_cold), and 8 pF
+       charged by about 4 uA takes 2 to 3 us to settle after power-up, which no deck shows.
+     - Threatens regeneration, a wrong first trim
+     - No MIM over the array. The DA clamp removes most of the lift, and 3.5 pF of MOS capacitance beside
+       the array the rest. DA's load grew by 3.5 fF, the 1 mV decision takes 1.95 ns at ss_cold, and the
+       bias settles in 0.64 to 0.95 us after AVDD reaches its level, which the datasheet states as a wait
+       of 1.5 us before CAL.
+     - comparator bench (regen_1mv at ss_cold, lsb at the strobe); trim_dac bench's trim_dac_bias_settle
+       row; delay bench at ss_cold
+   * - R4
+     - The CPU budget did not close: about 205 CPU minutes on a slow day against 180.
+     - Budget
+     - 180 CPU minutes with the model in, from the cost of a gate period measured before and after each cut
+       (row 29). Sharing a trim between runs was not taken: runs share no results.
+     - the CI log; README run time table
+   * - R5
+     - level_up's power-up state rests on Cpor's current, 125 nA for a 1 us AVDD ramp and about 12 pA for
+       10 ms, against its clearing devices' leakage at 85 C. A resize for the crossing's 0.6 ns could bring
+       back finding 9 (the SPAD armed, or 0.4 mA into TEST).
+     - Wrong state at power-up
+     - The level_up bench ramps AVDD over 1 us, 1 ms and 10 ms with DVDD absent at every corner and reads
+       the state at the ramp's end and a ramp time later. Mleak holds por up whatever the ramp (ramps up to
+       10 s held in development runs with one pull-up skewed).
+     - level_up bench's powerup rows at every corner and crossing; powerup bench
 
