@@ -79,7 +79,7 @@ build/logic/trim_sar.vvp: build/logic/trim_sar_cosim.v build/logic/trim_sar.v
 run: all
 	$(PYTHON) benches/run.py
 
-# The co-simulated trim logic against the all-transistor one, one run at each corner (about 45 CPU minutes).
+# The co-simulated trim logic against the all-transistor one, one run at each corner (about 30 CPU minutes).
 # The result is kept in doc/records/logic_views.txt, a failure too.
 logic-views: all
 	@mkdir -p doc/records
@@ -109,7 +109,7 @@ crossings: all
 	    echo "exit status $$status"; } > doc/records/crossings.txt; exit $$status
 
 # Earliest and latest photon arrival that reads 1, at 0.5 and 1.5 V overvoltage, one run at each corner
-# (about 6 CPU minutes each). The result is kept in doc/records/window.txt, a failure too.
+# (about 3.5 CPU minutes each). The result is kept in doc/records/window.txt, a failure too.
 window: all
 	@mkdir -p doc/records
 	signoff sim -j 3 --out build/signoff/window benches/window.toml window \

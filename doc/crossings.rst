@@ -7,7 +7,7 @@ was run once at the eight crossings below, and the function bench at the one tha
 `make crossings` runs them (benches/crossings.toml, about 13 CPU minutes) and writes its log to
 doc/records/crossings.txt, a failure too. The blocks that are drawn (quench, comparator and trim_dac) are
 simulated from their extracted netlists there, level_up and level_down from their schematics. The record
-was made on the design as committed in 80fef6e, and every row was met.
+was made on the design as committed in 6489350, and every row was met.
 
 .. list-table::
    :header-rows: 1
@@ -288,9 +288,9 @@ The function bench ran at ss_hot_low. The trim is set at 27 C and used at 85 C, 
 (the unit current over the pair's transconductance) has drifted most from its 27 C value, and the slow
 pair at low AVDD has the least headroom. The same crossing also holds the slowest level_up and reset.
 
-The trim found code 10100, and the bits at 0.5 V and 1.5 V overvoltage were 1, 0, 1, 0 as meant (an
+The trim found code 10011, and the bits at 0.5 V and 1.5 V overvoltage were 1, 0, 1, 0 as meant (an
 early avalanche, a dark gate, an avalanche 1 ns before the strobe and a dark gate), so wrong_bits is 0.
-The anode stayed between -0.017 V and 3.007 V. The trim logic was co-simulated, as the function bench
-does away from tt, and the run took 59 s of CPU.
+The anode stayed between -0.016 V and 3.006 V. The trim logic was co-simulated, as the function bench
+does away from tt, and the run took 88 s of CPU.
 
 `make crossings` exited with status 0, and the record keeps that status.

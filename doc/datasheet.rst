@@ -93,8 +93,8 @@ Times are from the rising edge of RST, which opens the gate. Every input has 200
      - Change in the off period, from 2 ns after CLK falls until the next gate.
    * - CODE, DONE
      - Change on the falling CLK edge, settled well before the next gate. The trim logic is timed for a
-       20 ns period with a 5% derate, so any period from the standard 510 ns down to what the gate
-       sequence needs is covered.
+       20 ns period with a 5% derate, but the DAC needs the standard off period to settle after its code
+       changes (Trim procedure).
 
 Normal operation
 ----------------
@@ -111,7 +111,7 @@ Normal operation
      - INH falls. The inhibit opens onto a held node and the comparator's tail turns on.
    * - 2.5 ns
      - RST falls. ANODE is held only by the passive quench (about 490 kohm).
-   * - 0.85 to 10.1 ns
+   * - 0.85 to 10.15 ns
      - A photon that arrives in this window at 0.5 V overvoltage reads 1 (tt). The avalanche raises
        ANODE by about the overvoltage and quenches itself. One during the reset pulse flows through the
        reset switch until RST falls, and also reads 1.
@@ -131,7 +131,7 @@ A photon that arrives before the reset switch has pulled the anode below the ove
 still under breakdown and cannot read 1, and one that arrives too close to the strobe cannot lift the
 anode above the threshold before the latch decides. The window below is the earliest and the latest
 arrival after RST rises that reads 1, measured on the macro after a 27 C trim, to 0.05 ns (`make window`,
-doc/records/window.txt, extracted core, run on the design of e09b30b, 18 CPU minutes).
+doc/records/window.txt, extracted core, run on the design of 6489350, 10 CPU minutes).
 
 .. list-table::
    :header-rows: 1
@@ -145,20 +145,20 @@ doc/records/window.txt, extracted core, run on the design of e09b30b, 18 CPU min
      - 0.85
      - 10.15
      - 0.6
-     - 10.5
+     - 10.4
    * - ss_cold
      - 1.0
-     - 10.2
-     - 0.65
-     - 10.5
+     - 10.25
+     - 0.7
+     - 10.45
    * - ff_hot
-     - 0.85
+     - 0.8
      - 10.1
      - 0.55
-     - 10.5
+     - 10.4
 
 A photon up to about 0.1 ns after CLK starts to rise still reads 1, because the latch needs that long to
-commit. The gate is therefore 9.2 to 9.3 ns long at 0.5 V overvoltage and about 9.9 ns at 1.5 V.
+commit. The gate is therefore 9.25 to 9.3 ns long at 0.5 V overvoltage and 9.75 to 9.85 ns at 1.5 V.
 
 Trim procedure
 --------------
@@ -175,11 +175,11 @@ the DAC takes hundreds of ns to settle after its code changes: a gate 26 ns afte
 11111 read its trip point 5 mV high (development run, tt).
 
 A higher code draws more current from the anode side of the pair and lowers the trip point, in steps of
-2.0 to 3.2 mV at tt, 2.0 to 2.2 mV at ss_cold and 2.6 to 3.6 mV at ff_hot. The trim range is +49 to
--29 mV around VREF at tt (trip point from 299 mV at code 0 to 221 mV at code 31), +43 to -23 mV at
-ss_cold and +59 to -37 mV at ff_hot (model, make model-records, doc/records/model_codes.txt). The range
+1.9 to 3.1 mV at tt, 2.0 to 2.3 mV at ss_cold and 2.6 to 3.6 mV at ff_hot. The trim range is +49 to
+-31 mV around VREF at tt (trip point from 299 mV at code 0 to 220 mV at code 31), +42 to -25 mV at
+ss_cold and +58 to -38 mV at ff_hot (model, make model-records, doc/records/model_codes.txt). The range
 is not centred on VREF, because the reset's injection leaves the anode about 8 mV below TEST and the
-window's opening lifts VREF by about 2 mV, so the nominal circuit trims to code 20 or 21.
+window's opening lifts VREF by about 2 mV, so the nominal circuit trims to code 19 to 21.
 
 .. image:: trip_code.png
 

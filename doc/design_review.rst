@@ -268,8 +268,8 @@ bench and corner; "every corner" means tt, ss_cold and ff_hot in the sign-off ru
      - From a fresh clone make run took 658 s and printed nothing of its own until the end.
      - First use
      - make run runs benches/run.py: the trim search and two four-gate sequences side by side at tt with the
-       logic co-simulated, a line as each deck ends, about 100 s after the build.
-     - make run on a clean clone (README)
+       logic co-simulated, a line as each deck ends. It took 83 s from a clean clone.
+     - make run on a clean clone of 6489350 (README)
 
 Review of the verification plan
 -------------------------------

@@ -40,8 +40,8 @@ finding is in [doc/design_review.rst](doc/design_review.rst).
 |---|---|---|
 | quench | cells/quench.sch, layout/quench.tcl | reset hv nMOS ANODE to TEST (4 um), half-width dummy on RST_HB, inhibit hv pMOS, passive quench of six 7.5 um segments with an enable (about 490 kohm), their gates on AVDD through a 150 ns filter to TEST |
 | comparator | cells/comparator.sch, layout/comparator.tcl | 125 uA pMOS tail of 100 units that conducts only while INH_H is low, pMOS pair (12/0.5 um), cross-coupled latch, reset nMOS, 2.3 pF VREF filter MIM to TEST |
-| trim_dac | cells/trim_dac.sch, layout/trim_dac.tcl | the one bias branch (rppd and a pMOS diode), 31 unit sinks of 0.625 uA on DA switched by CODE, 15.5 unit pedestal and a dummy on DB |
-| level_up | cells/level_up.sch | DVDD to AVDD latch shifter that powers up inhibited without DVDD |
+| trim_dac | cells/trim_dac.sch, layout/trim_dac.tcl | the one bias branch (rppd and a pMOS diode), 31 unit sinks of 0.625 uA on DA switched by CODE, 15.5 unit pedestal and a dummy on DB, a clamp that holds DA while the window is shut and 3.5 pF on the sinks' gate line |
+| level_up | cells/level_up.sch | DVDD to AVDD latch shifter that powers up inhibited without DVDD, on AVDD ramps from 1 us to 10 ms |
 | level_down | cells/level_down.sch | hv pull-downs setting a DVDD SR latch, output buffer |
 | isalt_top | macro/isalt_top.spice | the macro: three level_up, the analog core, level_down, the synthesised trim_sar and estimated loads of the wires between blocks |
 | trim_sar | rtl/trim_sar.sv | the trim search, synthesised by Yosys to sg13g2 standard cells, simulated as transistors or co-simulated in Icarus |
@@ -134,9 +134,9 @@ with Magic and Netgen, and one row of its block bench on the extracted netlist.
 
 | Block | Area (um2) | Matching as drawn |
 |---|---|---|
-| quench | 296 | reset switch beside its half-width dummy, inhibit pMOS in its own ring, ANODE on the edge that faces the SPAD and the pair, substrate ring around the block |
+| quench | 828 | reset switch beside its half-width dummy, inhibit pMOS in its own ring, ANODE on the edge that faces the SPAD and the pair, the quench-gate filter's rppd and its MIM over the segments, substrate ring around the block |
 | comparator | 4,327 | pair as one row of ten 3 um fingers, A A B B B B A A between two dummies, in an AVDD guard ring; latch halves mirrored about the pair's axis; 39 x 39 um VREF MIM beside it |
-| trim_dac | 10,497 | the 31 bit units, the 15.5-unit pedestal and the drain dummy interleaved in one 8 x 8 common-centroid array inside a ring of 36 edge dummies; switches and bias branch outside it |
+| trim_dac | 10,497 | the 31 bit units, the 15.5-unit pedestal and the drain dummy interleaved in one 8 x 8 common-centroid array inside a ring of 36 edge dummies; switches, bias branch, DA clamp and the VBN capacitor outside it |
 
 ![quench](doc/layout_quench.png) ![comparator](doc/layout_comparator.png) ![trim_dac](doc/layout_trim_dac.png)
 
@@ -183,7 +183,8 @@ Two commands do all the set-up on a fresh machine of this kind:
 - `make run` netlists the cells, draws and extracts the layouts, synthesises the trim logic, and then runs
   the macro at tt with the trim logic co-simulated (benches/run.py): the trim search at 27 C, then four
   gates at 0.5 V and at 1.5 V overvoltage side by side. It prints a line as each deck ends, with the code
-  that the trim found or the bits of each gate, and exits non-zero on a wrong bit.
+  that the trim found or the bits of each gate, and exits non-zero on a wrong bit. From a clean clone of
+  6489350 it took 83 s on this machine, 66 s of them in the decks.
 - `make test` builds everything, runs the tests of our measurement code (pytest) and then `signoff run` whole
   on each configuration in signoff/.
 
