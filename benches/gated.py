@@ -383,7 +383,10 @@ def deck(sequence, header, netlist, title, logic="transistors"):
 
 RESULT = re.compile(r"^result (\w+) (.*)$")
 FAILURES = ("timestep too small", "simulation(s) aborted", "fatal error", "error on line",
-            "could not find", "no such vector", "unknown subckt", "singular matrix")
+            "could not find", "no such vector", "unknown subckt")
+SINGULAR = "singular matrix"
+# ngspice's notes when gmin or source stepping has found the operating point
+OPERATING_POINT_FOUND = ("gmin stepping completed", "source stepping completed")
 
 
 class StepTooSmall(BenchError):
@@ -412,6 +415,13 @@ def check_log(text):
         if failure in lowered:
             kind = StepTooSmall if failure == "timestep too small" else BenchError
             raise kind(f"ngspice reported '{failure}'")
+
+    # A singular matrix at the operating point that ngspice then gets past by gmin or source stepping is
+    # only its first Newton step failing. Any other singular matrix fails the run.
+    pieces = lowered.split(SINGULAR)
+    for following in pieces[1:]:
+        if not any(note in following for note in OPERATING_POINT_FOUND):
+            raise BenchError(f"ngspice reported '{SINGULAR}'")
 
 
 def require(results, name):

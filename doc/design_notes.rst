@@ -259,6 +259,31 @@ First gate 26 ns after a code change
    CLK edge, 495 ns before the next gate, so the decks now start their first gate at 500 ns, an off
    period after the load clock, for about 5% more CPU time a search.
 
+Room for a machine with 2 cores
+   With the model bench, its planted fault, the flow and the supply bench's steps inside the gate, the
+   sign-off would have taken about 205 CPU minutes on a slow day, against 180. A one-gate trip round at
+   tt took 12.3 s of CPU, of which 9.5 s went into loading the devices at 5,623 Newton iterations over
+   1,899 time points, 511 of them rejected (development run). The points fall after each edge of the gate
+   and the counter bank, where the bond wires ring, and ngspice held its step down there on the truncation
+   error of fF nodes against the default charge tolerance of 1e-14 C. At 1e-13 C the same round took 6.5 s
+   over 1,024 points. Trip searches at codes 0, 16 and 31 to 0.25 mV took 444, 527 and 464 s of CPU at
+   tt, ss_cold and ff_hot before and 249, 275 and 287 s after, with the same levels at tt and ff_hot and
+   one at ss_cold 0.25 mV apart, and the peak bounce of 20 gates at ff_hot moved from 171.0 to 170.6 mV
+   (development runs). At 1e-12 C the levels moved by up to 0.5 mV, so the decks stay at 1e-13 C. The
+   function bench now co-simulates the trim logic at ss_cold and ff_hot, where it took 624 s of CPU with
+   every cell as transistors and now 76 s (function bench, ss_cold), since function_typical at tt and the
+   power and powerup benches keep every cell as transistors and make logic-views shows the two views
+   agreeing at each corner. One trim bench run took 76 s of CPU against about 137 s before.
+
+Singular matrix at the operating point
+   A clean-clone run at 655aedd failed one of the trim bench's 40 runs (tt, 85 C, sample 3) because the
+   log of its third trip round held "singular matrix". ngspice had printed it for the operating point,
+   at the co-simulated logic's output bridge, then found the point by dynamic gmin stepping and ran the
+   transient to the end, and the round's bits, codes and levels were all valid. Of the run's other decks,
+   384 went through gmin stepping at their operating point and 35 through source stepping, without the
+   warning. The runner now fails a run on a singular matrix only where no completed gmin or source
+   stepping follows it, so one in the transient still fails.
+
 Trip level and the bit before
    The first comparison of the co-simulated logic with the transistors (make logic-views) gave the same
    code and bits at every corner, but trip levels 1.75 mV apart at ff_hot (251.6 mV against 253.4 mV).

@@ -49,6 +49,26 @@ def test_simulator_failures_are_caught(text):
         gated.check_log("Circuit: x\n" + text + "\n")
 
 
+SINGULAR_AT_START = "Warning: singular matrix:  check nodes xboard.vss and a.x#branch_1_0\n\n"
+
+
+@pytest.mark.parametrize("recovery", ["Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed",
+                                      "Warning: True gmin stepping failed\nNote: Starting source stepping\n"
+                                      "Note: Source stepping completed"])
+def test_singular_matrix_that_stepping_gets_past_is_no_failure(recovery):
+    gated.check_log("result bit0 1.2\n" + SINGULAR_AT_START + recovery + "\n")
+
+
+@pytest.mark.parametrize("text", [
+    SINGULAR_AT_START + "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n",
+    "Note: Dynamic gmin stepping completed\n" + SINGULAR_AT_START,
+    SINGULAR_AT_START + "Note: Dynamic gmin stepping completed\n" + SINGULAR_AT_START,
+    SINGULAR_AT_START])
+def test_singular_matrix_without_stepping_after_it_fails(text):
+    with pytest.raises(BenchError):
+        gated.check_log(text)
+
+
 # bits and codes
 
 def test_logic_levels():
