@@ -87,7 +87,7 @@ Times are from the rising edge of RST, which opens the gate. Every input has 200
    * - CLK
      - Rises at 10 ns (the strobe) and stays high 5 ns.
    * - OUT
-     - Valid at most 3 ns after CLK rises (1.13 ns at ss_cold, see Characteristics), held until the next
+     - Valid at most 3 ns after CLK rises (1.11 ns at ss_cold, see Characteristics), held until the next
        strobe.
    * - CAL, LOAD, CODE_IN, RSTN
      - Change in the off period, from 2 ns after CLK falls until the next gate.
@@ -178,7 +178,7 @@ A higher code draws more current from the anode side of the pair and lowers the 
 1.9 to 3.1 mV at tt, 2.0 to 2.3 mV at ss_cold and 2.6 to 3.6 mV at ff_hot. The trim range is +49 to
 -31 mV around VREF at tt (trip point from 299 mV at code 0 to 220 mV at code 31), +42 to -25 mV at
 ss_cold and +58 to -38 mV at ff_hot (model, make model-records, doc/records/model_codes.txt). The range
-is not centred on VREF, because the reset's injection leaves the anode about 8 mV below TEST and the
+is not centred on VREF, because the reset's injection leaves the anode about 6 mV below TEST and the
 window's opening lifts VREF by about 2 mV, so the nominal circuit trims to code 19 to 21.
 
 .. image:: trip_code.png
@@ -204,9 +204,9 @@ largest step of the codes within 12 mV of VREF at any corner for the quantisatio
    * - Margin
      - 5.9
 
-Over 1,000 offsets drawn from the model's spread (4.3 mV sigma, against 5.2 to 5.9 mV over the sign-off's
-20 mismatch runs), every trim ended within ±25 mV at -20 C and 85 C, the worst at 8.5 mV (model, make
-model-records at tt, doc/records/model_temperature.txt).
+Over 1,000 offsets drawn from the model's spread (5.0 mV sigma, against 5.3 and 6.1 mV over the sign-off's
+20 mismatch runs at -20 and 85 C), every trim ended within ±25 mV at -20 C and 85 C, the worst at 4.1 mV
+(model, make model-records at tt, doc/records/model_temperature.txt, run on the design of 6489350).
 
 Supplies and sequencing
 -----------------------
@@ -235,7 +235,7 @@ overvoltage after a ramp of about 0.1 ns.
 Characteristics
 ---------------
 
-Every figure below comes from the clean-clone run of `.ci/run` at 5fbc6da on this machine, unless its
+Every figure below comes from the clean-clone run of `.ci/run` at e5b2c8e on this machine, unless its
 row names another run. "Extracted" means that quench, comparator and trim_dac were simulated from their
 extracted layouts, with level_up, level_down and the trim logic from their netlists. "Block" is a block
 bench on extracted blocks, "model" the Python model.
@@ -250,9 +250,9 @@ bench on extracted blocks, "model" the Python model.
      - Unit
      - Source
    * - Strobe (CLK rising) to OUT, avalanche 1 ns before the strobe
-     - 1.134
-     - 0.898
-     - 0.806
+     - 1.11
+     - 0.89
+     - 0.80
      - ns
      - extracted
    * - Avalanche gates read 1 at 0.5 V overvoltage, dark gates read 0
@@ -262,105 +262,129 @@ bench on extracted blocks, "model" the Python model.
      - of 20
      - extracted
    * - Trip point at code 0, 15 and 31, searched to 2 mV
-     - 316.4, 253.3, 214.8
-     - 325.0, 251.3, 209.7
-     - 338.3, 250.5, 200.0
+     - 292.6, 260.0, 224.2
+     - 299.5, 259.2, 220.5
+     - 307.1, 260.3, 213.3
      - mV
      - extracted
    * - The same, from the model
-     - 315.4, 252.3, 215.8
-     - 326.0, 252.3, 208.7
-     - 341.3, 251.5, 197.0
+     - 291.6, 259.0, 225.2
+     - 298.5, 260.2, 219.5
+     - 308.1, 261.3, 212.3
      - mV
      - model
    * - Trip point shift for a 300 mV static AVDD step (downward at ff_hot), at code 15
-     - -0.56
-     - -0.48
-     - 0.51
+     - 0.12
+     - 0.14
+     - -0.15
      - mV
      - model
    * - Residual offset after the 27 C trim, -20 and 85 C, 20 mismatch samples
      -
-     - -6.5 to 6.5
+     - -4.5 to 6.5
      -
      - mV
      - extracted
    * - Untrimmed offset at code 10000, -20 and 85 C, 20 mismatch samples
      -
-     - -16 to 12
+     - -3 to 22
      -
      - mV
      - extracted
    * - Trip point shift for a 300 mV static AVDD step
+     - -0.5
      - 0.5
-     - 0.5
-     - 0.5
+     - -1.5
+     - mV
+     - extracted
+   * - Trip point shift for a 300 mV AVDD step with a 1 ns edge at RST falling, up and down where the range allows
+     - -4
+     - +7, -6
+     - +9
+     - mV
+     - extracted
+   * - The same, with the step ending 2 ns before the strobe
+     - -9
+     - +10, -9
+     - +11
      - mV
      - extracted
    * - VSS-to-TEST excursion from the counter bank, largest up to the strobe
-     - 70.5
-     - 120.4
-     - 171.0
+     - 76.7
+     - 123.1
+     - 180.0
      - mV
      - extracted
    * - False 1s in 20 dark gates with 100 mV of DVDD bounce
      - 0
      - 0
      - 0
-     - 
+     -
      - extracted
    * - Highest anode voltage in use
-     - 3.006
-     - 3.308
-     - 3.608
+     - 3.007
+     - 3.307
+     - 3.609
      - V
      - extracted
    * - AVDD plus DVDD power, 10 ns gate every 510 ns
      -
-     - 65.5
+     - 99.9
      -
      - uW
      - extracted
    * - Input-referred noise, estimated from .noise over 1 kHz to 330 MHz
      - 0.51
-     - 0.53
+     - 0.54
      - 0.60
      - mV rms
      - block
    * - The same without flicker noise, pair and sink channel noise with kT/C of the anode and of VREF
-     - 0.24
-     - 0.26
-     - 0.29
+     - 0.23
+     - 0.25
+     - 0.27
      - mV rms
      - model
    * - Comparator tail at the strobe
-     - 94.2
+     - 94.3
      - 133.0
-     - 181.3
+     - 181.1
      - uA
      - block
    * - Regeneration to 1.3 V for a 1 mV input
-     - 2.17
-     - 1.58
-     - 1.24
+     - 1.95
+     - 1.44
+     - 1.16
      - ns
      - block
+   * - LSB at the strobe (code 10000 to 10001), and settled with the window open long before
+     - 2.21, 2.02
+     - 2.57, 2.41
+     - 3.10, 2.90
+     - mV
+     - block
+   * - DAC bias within 1% of its final value after AVDD reaches its level
+     - 0.92
+     - 0.74
+     - 0.64
+     - us
+     - block
    * - Reset settling from AVDD to 1 mV of TEST
+     - 1.48
      - 1.47
-     - 1.47
-     - 1.51
+     - 1.52
      - ns
      - block
    * - Passive quench resistance
-     - 624
-     - 658
-     - 700
+     - 465
+     - 492
+     - 525
      - kohm
      - block
    * - AVDD current with DVDD absent
-     - 7.7
-     - 9.9
-     - 12.6
+     - 8.8
+     - 11.2
+     - 14.4
      - uA
      - extracted
 
@@ -373,11 +397,11 @@ Curves
 
 `make plots` draws these curves with doc/plot_datasheet.py and doc/plot_function.py, from doc/records and
 the values and waveforms of a sign-off run. The ones committed here were drawn from the records below and
-from the clean-clone run at 5fbc6da.
+from the clean-clone run at e5b2c8e.
 
 The trip point over temperature after the 27 C trim, at tt (make model-records, run on the design of
-5fbc6da). The transistors' search ended on code 17 and the model's on code 15, because the trip point at
-code 16 lies within 2 mV of the threshold. At code 17 the model lies within 0.5 mV of the transistors at
+6489350). The transistors' search ended on code 19 and the model's on code 18, because the trip point at
+code 19 lies within 0.3 mV of the threshold. At code 19 the model lies within 0.5 mV of the transistors at
 -20, 27 and 85 C.
 
 .. image:: trip_temperature.png
@@ -405,10 +429,10 @@ Model
 -----
 
 The Python model (model/isalt_model.py) gives the trip point at every code from block figures at the
-corner: the pair's transconductance and tail current, the currents that the DAC and the pedestal draw
-over the comparator's integration time, the anode error left by the reset switch and the kick left on
-VREF. At code 15 and tt, VREF sits 1.7 mV high at the strobe, the anode 8.9 mV below TEST, and the
-sinks draw 2.2 uA more from the anode side than the pedestal does, where the design point would draw
-0.3 uA less. These add to +2.3 mV. The model also carries the dark-count probability of a gate,
+corner: the pair's transconductance and tail current, the currents that the DAC and the pedestal draw over
+the comparator's integration time, the anode error left by the reset switch and the kick left on VREF. At
+code 15 and tt, VREF sits 1.7 mV high at the strobe, the anode 6.0 mV below TEST, and the sinks draw 0.65
+uA less from the anode side than the pedestal does, where the design point would draw 0.31 uA less. These
+add to +10.2 mV (model bench at tt, e5b2c8e). The model also carries the dark-count probability of a gate,
 1 - exp(-DCR x gate length): a SPAD with 20 kHz of dark counts reads one false 1 in 5,000 gates of 10 ns.
 

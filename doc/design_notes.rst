@@ -73,10 +73,12 @@ AVDD steps inside a gate
    through the hold (3.5 to 3.9 mV), the inhibit pMOS drain junction and the ANODE wiring to AVDD
    (0.6 to 0.7 mV), the overlap of the inhibit pMOS and of the enable (0.3 to 0.7 mV), and the filtered
    gates (0.1 to 0.8 mV) (quench bench with each path driven alone, ss_cold and ff_hot). In the macro
-   the trip now moves by -3 and -8 mV at ss_cold and by +9 and +13 mV at ff_hot, at RST falling and
-   before the strobe (supply bench, before the DAC's cascode). At ff_hot with the step ending 2 ns before
-   the strobe, the comparator with the DAC moved it by +6 mV, the level shifters by +6 mV and the quench
-   by +2 mV (development runs as above).
+   the trip now moves by -4 and -9 mV at ss_cold, by +7 and +10 mV (down) and -6 and -9 mV (up) at tt,
+   and by +9 and +11 mV at ff_hot, at RST falling and before the strobe (supply bench, clean-clone run at
+   e5b2c8e). What is left enters mostly after RST falls: at ff_hot with the step ending 2 ns before the
+   strobe, the comparator with the DAC moved it by +6 mV, the level shifters, whose outputs RST_HB, INH_HB
+   and CLK_HB sit at AVDD through the hold, by +6 mV and the quench by +2 mV (development runs as above,
+   before the DAC's clamp).
 
 Quench load at the fast-slow crossing
    The quench added 40.8 fF to ANODE at fs_avdd_high (make crossings), against 40 fF. About 30 fF of it
@@ -279,10 +281,11 @@ Singular matrix at the operating point
    A clean-clone run at 655aedd failed one of the trim bench's 40 runs (tt, 85 C, sample 3) because the
    log of its third trip round held "singular matrix". ngspice had printed it for the operating point,
    at the co-simulated logic's output bridge, then found the point by dynamic gmin stepping and ran the
-   transient to the end, and the round's bits, codes and levels were all valid. Of the run's other decks,
-   384 went through gmin stepping at their operating point and 35 through source stepping, without the
-   warning. The runner now fails a run on a singular matrix only where no completed gmin or source
-   stepping follows it, so one in the transient still fails.
+   transient to the end, and the round's bits, codes and levels were all valid. Across the run's decks,
+   ngspice started dynamic gmin stepping at the operating point 384 times and source stepping 35 times,
+   and printed the warning only this once. The runner now fails a run on a singular matrix only where no
+   completed gmin or source stepping follows it, so one in the transient still fails. The next
+   clean-clone run, at e5b2c8e, was green.
 
 Trip level and the bit before
    The first comparison of the co-simulated logic with the transistors (make logic-views) gave the same

@@ -5,8 +5,8 @@ The plan was reviewed before any design work by reviewers who had no part in it.
 through it and reported eleven faults, each with its failing case, and the plan was fixed before the first
 cut. A second reading of the plan added three cases on bounce and on the trip measurement (rows 12 to 14),
 and the cost of the first cut's sign-off is row 15. Rows 16 to 19 came with the drawn core, rows 20
-to 25 with the model, the trim logic's benches and its flow, and rows 26 to 30 with the repairs after
-the drawn core. The table keeps each finding with the fix as it is built
+to 25 with the model, the trim logic's benches and its flow, rows 26 to 30 with the repairs after
+the drawn core, and row 31 came from their runs. The table keeps each finding with the fix as it is built
 and the run that covers it. Runs are named as
 bench and corner; "every corner" means tt, ss_cold and ff_hot in the sign-off run.
 
@@ -194,8 +194,10 @@ bench and corner; "every corner" means tt, ss_cold and ff_hot in the sign-off ru
      - The trim curve is not linear. Within 12 mV of VREF its steps are 0.9 to 7.3 mV against the 2.5 mV
        of the plan, so one step of quantisation leaves 2.2 mV of the residual budget's margin.
      - Degrades margin
-     - None yet. The 1,000 offsets that the model draws from its 4.3 mV spread all trim to within 8.5 mV,
-       and the transistors' 20 mismatch runs to within 6.5 mV. The datasheet gives the curve and the budget.
+     - Mended by the DAC clamp of row 27, which keeps the switched-off units' sources charged. Within 12 mV
+       of VREF the steps are now 2.0 to 3.6 mV over the corners, the 1,000 offsets that the model draws
+       from its 5.0 mV spread all trim to within 4.1 mV (6489350), and the transistors' 20 mismatch runs to
+       within -4.5 to 6.5 mV (e5b2c8e). The datasheet gives the curve and the budget.
      - make model-records (doc/records/model_codes.txt and model_temperature.txt); trim bench
    * - 22
      - The datasheet said that an avalanche anywhere from 0 to 10 ns reads 1. At 0.5 V overvoltage a photon
@@ -263,13 +265,25 @@ bench and corner; "every corner" means tt, ss_cold and ff_hot in the sign-off ru
      - The gate decks integrate with a charge tolerance of 1e-13 C (40 to 48% off a search, the same trip
        levels to 0.25 mV), and the function bench co-simulates the trim logic at ss_cold and ff_hot (624 s
        of CPU at ss_cold before, 76 s after). Measured before and after on the same search.
-     - the CI log and the README's run time table
+     - the CI log and the README's run time table (156.3 CPU minutes and 22.8 minutes at e5b2c8e)
    * - 30
      - From a fresh clone make run took 658 s and printed nothing of its own until the end.
      - First use
      - make run runs benches/run.py: the trim search and two four-gate sequences side by side at tt with the
        logic co-simulated, a line as each deck ends. It took 83 s from a clean clone.
      - make run on a clean clone of 6489350 (README)
+   * - 31
+     - The trim search decides while the counter bank's edges land in the latch's regeneration. In the
+       trim deck (counter phase 0 to 2.5 ns over the six gates) VSS moves by -46 to 98 mV against board
+       ground while the latch decides, against about -30 to 25 mV in the trip rounds. Two mismatch samples
+       searched at 27 C ended on code 21, where the static trip points show code 20 (sample 7, 251.1 mV
+       at code 20 and 248.9 mV at code 21) and code 19 or lower (sample 14, 248.6 mV at code 20) as the
+       last code above the threshold, and all 20 samples' codes were odd (trim bench, e5b2c8e; trip
+       searches to 0.25 mV at 27 C on the same samples, development runs).
+     - Degrades margin
+     - None yet. The error of 1 to 3 mV lies inside the residual budget's 3 mV for search error and 5 mV for
+       bounce, and the residual row holds at -4.5 to 6.5 mV.
+     - trim bench's residual_offset at every sample
 
 Review of the verification plan
 -------------------------------
@@ -370,7 +384,8 @@ before the work.
      - The CPU budget did not close: about 205 CPU minutes on a slow day against 180.
      - Budget
      - 180 CPU minutes with the model in, from the cost of a gate period measured before and after each cut
-       (row 29). Sharing a trim between runs was not taken: runs share no results.
+       (row 29), 156.3 CPU minutes at e5b2c8e. Sharing a trim between runs was not taken: runs share no
+       results.
      - the CI log; README run time table
    * - R5
      - level_up's power-up state rests on Cpor's current, 125 nA for a 1 us AVDD ramp and about 12 pA for

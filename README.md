@@ -48,9 +48,8 @@ finding is in [doc/design_review.rst](doc/design_review.rst).
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` at commit 5fbc6da on this machine (8 cores),
-which ended with SIGNOFF PASS on signoff/isalt.toml and on the three drawn blocks' configurations. The run
-at 23c36d5, which changed only the documents and how the benches print their CPU time, gave the same table.
+Every figure below comes from one clean-clone run of `.ci/run` at commit e5b2c8e on this machine (8 cores),
+which ended with SIGNOFF PASS on signoff/isalt.toml and on the three drawn blocks' configurations.
 Quench, comparator and trim_dac were simulated from their extracted layouts in every bench, level_up,
 level_down and the trim logic from their netlists, and the wires between blocks from estimated loads. The
 model row compares the Python model, whose parameters come from block runs at the same corner, with the
@@ -59,65 +58,72 @@ macro's trip points at codes 0, 15 and 31. The table is spec/table.md of that ru
 extracted or no SPICE corner applies (the block benches of the drawn blocks, the noise deck and the trim
 logic's benches and flow) and "met on the schematic" where any block was not, which is every macro bench,
 since the level shifters and the logic are not drawn. "Worst" is the figure nearest its limit, "Where" the
-corner, temperature and sample that gave it. The same run caught the four planted faults: the pair device
-at twice its width (model row, -87 to -141 mV), the search that skips its LSB decision (215 failures of
-the logic bench), the strong passive quench and the DAC contact that is not drawn. A clean-clone run at
-e09b30b, before the model bench's searches ran side by side, gave the same table but for the model row
-(-2.5, -0.5 and -5.5 mV at tt, ss_cold and ff_hot, with a 1 mV search step).
+corner, temperature and sample that gave it. The supply row is the worst of the static 300 mV steps and of
+300 mV steps with a 1 ns edge inside the gate, at RST falling and ending 2 ns before the strobe, in each
+direction that the AVDD range allows. The same run caught the four planted faults: the pair device at
+twice its width (model row, -85 to -145 mV), the search that skips its LSB decision (215 failures of the
+logic bench), the strong passive
+quench and the DAC contact that is not drawn. The run before it, at 655aedd, gave the same figures but
+failed one trim run on an operating-point warning that ngspice had got past (design notes).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Wrong bits in the short function sequence, typical corner | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Wrong bits in the short function sequence, every corner | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Highest anode voltage (hv rating 3.3 V + 10%) | at most 3.63 | 3.6084 | V | ff_hot | 3.0061 | 3.6084 | met on the schematic |
-| Lowest anode voltage | at least -0.3 | -0.020033 | V | ff_hot | -0.020033 | -0.01971 | met on the schematic |
+| Highest anode voltage (hv rating 3.3 V + 10%) | at most 3.63 | 3.6088 | V | ff_hot | 3.0068 | 3.6088 | met on the schematic |
+| Lowest anode voltage | at least -0.3 | -0.019985 | V | tt | -0.019985 | -0.019023 | met on the schematic |
 | Avalanche gates at 0.5 V overvoltage read as 1 (of 20), after trim | at least 20 | 20 |  | tt | 20 | 20 | met on the schematic |
 | Dark gates read as 0 (of 20), after trim | at least 20 | 20 |  | tt | 20 | 20 | met on the schematic |
-| CLK strobe edge to OUT, avalanche 1 ns before the strobe | at most 3 | 1.134 | ns | ss_cold | 0.806 | 1.134 | met on the schematic |
-| CLK strobe edge to OUT (stretch) | at most 1.5 | 1.134 | ns | ss_cold | 0.806 | 1.134 | met on the schematic (stretch) |
-| Trip point minus 0.25 V after the 27 C trim, -20 and 85 C, 20 mismatch samples | at least -25, at most 25 | 6.5 | mV | tt temp=-20 sample 6 | -6.5 | 6.5 | met on the schematic |
-| Trip point minus 0.25 V at mid-scale code, before trim (reported) | no limit | 4 | mV | tt temp=-20 sample 1 | -16 | 12 | measured on the schematic (stretch) |
-| Trip point movement for a 300 mV AVDD step | at most 15 | 0.5 | mV | tt | 0.5 | 0.5 | met on the schematic |
+| CLK strobe edge to OUT, avalanche 1 ns before the strobe | at most 3 | 1.11 | ns | ss_cold | 0.8 | 1.11 | met on the schematic |
+| CLK strobe edge to OUT (stretch) | at most 1.5 | 1.11 | ns | ss_cold | 0.8 | 1.11 | met on the schematic (stretch) |
+| Trip point minus 0.25 V after the 27 C trim, -20 and 85 C, 20 mismatch samples | at least -25, at most 25 | 6.5 | mV | tt temp=-20 sample 17 | -4.5 | 6.5 | met on the schematic |
+| Trip point minus 0.25 V at mid-scale code, before trim (reported) | no limit | 6 | mV | tt temp=-20 sample 1 | -3 | 22 | measured on the schematic (stretch) |
+| Trip point movement for a 300 mV AVDD step | at most 15 | 11 | mV | ff_hot | 9 | 11 | met on the schematic |
 | False 1s in 20 dark gates with a 100 mV, 100 MHz square wave on DVDD | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| AVDD plus DVDD power, 10 ns gate every 510 ns | at most 200 | 65.468 | uW | tt | 65.468 | 65.468 | met on the schematic |
-| Model trip point minus transistor trip point | at least -10, at most 10 | 3 | mV | ff_hot | -1 | 3 | met on the schematic |
-| Input-referred noise, estimated from .noise | at most 1000 | 597.76 | uV | ff_hot | 512.37 | 597.76 | met (stretch) |
+| AVDD plus DVDD power, 10 ns gate every 510 ns | at most 200 | 99.867 | uW | tt | 99.867 | 99.867 | met on the schematic |
+| Model trip point minus transistor trip point | at least -10, at most 10 | -1 | mV | tt | -1 | 1 | met on the schematic |
+| Input-referred noise, estimated from .noise | at most 1000 | 599.41 | uV | ff_hot | 514.27 | 599.41 | met (stretch) |
 | Self-checking bench failures of the trim search | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Routing and DRC violations of the stock flow | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup slack, slow and fast corners, 5% derate | at least 0 | 1.2996 | ns | tt | 1.2996 | 1.2996 | met |
 | Worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.1977 | ns | tt | 0.1977 | 0.1977 | met |
-| Largest VSS-to-TEST excursion from the counter bank up to the strobe, over the 20 gates | at least 50 | 70.534 | mV | ss_cold | 70.534 | 170.99 | met on the schematic |
-| Current into TEST while AVDD is up and DVDD absent, either order | at most 1 | 0.000115 | uA | ff_hot | 1.1441e-06 | 0.000115 | met on the schematic |
-| AVDD current while DVDD is absent, either order | at most 20 | 12.573 | uA | ff_hot | 7.7451 | 12.573 | met on the schematic |
+| Largest VSS-to-TEST excursion from the counter bank up to the strobe, over the 20 gates | at least 50 | 76.719 | mV | ss_cold | 76.719 | 180 | met on the schematic |
+| Current into TEST while AVDD is up and DVDD absent, either order | at most 1 | 0.061976 | uA | ss_cold | 0.01462 | 0.061976 | met on the schematic |
+| AVDD current while DVDD is absent, either order | at most 20 | 14.417 | uA | ff_hot | 8.7975 | 14.417 | met on the schematic |
 | Lowest anode voltage while AVDD is up and DVDD absent (inhibited) | at least 2 | 3 | V | ss_cold | 3 | 3.5999 | met on the schematic |
-| Macro DVDD current while AVDD is absent, either order | at most 5 | 0.37717 | uA | ff_hot | 0.00077161 | 0.37717 | met on the schematic |
-| Forward current of the SPAD junction through both supply sequences | at most 1 | 0.025715 | uA | ff_hot | 4.5909e-07 | 0.025715 | met on the schematic |
-| Highest anode voltage through both supply sequences and the cathode ramps | at most 3.63 | 3.608 | V | ff_hot | 3.0124 | 3.608 | met on the schematic |
-| Lowest anode voltage through both supply sequences and the cathode ramps | at least -0.3 | -3.7062e-17 | V | ss_cold | -3.7062e-17 | 4.1168e-15 | met on the schematic |
-| Reset settles ANODE from AVDD to 1 mV of TEST | at most 2 | 1.5128 | ns | ff_hot | 1.465 | 1.5128 | met |
-| Passive quench small-signal resistance | at least 300, at most 3000 | 623.91 | kohm | ss_cold | 623.91 | 700 | met |
-| Inhibit lifts ANODE above 2 V | at most 5 | 2.8131 | ns | ss_cold | 1.5602 | 2.8131 | met |
-| Capacitance that the quench adds to ANODE, charge 10 ns after a small step | at most 40 | 39.357 | fF | ff_hot | 38.386 | 39.357 | met |
-| Tail current while enabled, at the strobe, biased by trim_dac | at least 70 | 94.181 | uA | ss_cold | 94.181 | 181.28 | met |
-| Tail current in the off period, settled | at most 0.1 | 0.00033693 | uA | ff_hot | 3.7516e-06 | 0.00033693 | met |
-| CLK_H to the winning output at 1.3 V, avalanche input | at most 1 | 0.63596 | ns | ss_cold | 0.39797 | 0.63596 | met |
-| CLK_H to the winning output at 1.3 V, 1 mV input | at most 3 | 2.1728 | ns | ss_cold | 1.2448 | 2.1728 | met |
-| LSB at the input, trip point at code 10001 minus at 10000 | at least 2 | 3.4288 | mV | ss_cold | 3.4288 | 4.5735 | met |
+| Macro DVDD current while AVDD is absent, either order | at most 5 | 0.37999 | uA | ff_hot | 0.00078631 | 0.37999 | met on the schematic |
+| Forward current of the SPAD junction through both supply sequences | at most 1 | 0.036063 | uA | ff_hot | 4.7047e-07 | 0.036063 | met on the schematic |
+| Highest anode voltage through both supply sequences and the cathode ramps | at most 3.63 | 3.608 | V | ff_hot | 3.0125 | 3.608 | met on the schematic |
+| Lowest anode voltage through both supply sequences and the cathode ramps | at least -0.3 | -6.124e-17 | V | ss_cold | -6.124e-17 | 4.277e-15 | met on the schematic |
+| Reset settles ANODE from AVDD to 1 mV of TEST | at most 2 | 1.5183 | ns | ff_hot | 1.4699 | 1.5183 | met |
+| Passive quench small-signal resistance | at least 300, at most 3000 | 465.03 | kohm | ss_cold | 465.03 | 525.19 | met |
+| Inhibit lifts ANODE above 2 V | at most 5 | 2.8136 | ns | ss_cold | 1.5605 | 2.8136 | met |
+| Capacitance that the quench adds to ANODE, charge 10 ns after a small step | at most 40 | 34.27 | fF | ff_hot | 33.124 | 34.27 | met |
+| Quench gate filter, 63% of an AVDD step, so that a step at RST falling stays out of the hold | at least 100 | 128.89 | ns | ff_hot | 128.89 | 183.04 | met |
+| Held ANODE at the strobe after a 300 mV, 1 ns AVDD step inside the gate, worst case | at most 8 | 5.7281 | mV | ff_hot | 5.2538 | 5.7281 | met |
+| Tail current while enabled, at the strobe, biased by trim_dac | at least 70 | 94.278 | uA | ss_cold | 94.278 | 181.12 | met |
+| Tail current in the off period, settled | at most 0.1 | 0.00047712 | uA | ff_hot | 1.8482e-06 | 0.00047712 | met |
+| CLK_H to the winning output at 1.3 V, avalanche input | at most 1 | 0.59564 | ns | ss_cold | 0.37992 | 0.59564 | met |
+| CLK_H to the winning output at 1.3 V, 1 mV input | at most 3 | 1.9482 | ns | ss_cold | 1.1552 | 1.9482 | met |
+| LSB at the input, trip point at code 10001 minus at 10000 | at least 2 | 2.2094 | mV | ss_cold | 2.2094 | 3.1036 | met |
+| LSB at the strobe against the settled LSB, code 10000 to 10001 | at most 15 | 9.6476 | % | ss_cold | 6.7789 | 9.6476 | met |
 | VREF filter capacitance | at least 2 | 2.1083 | pF | ff_hot | 2.1083 | 2.5683 | met |
-| Pair drain A capacitance of the comparator, without the DAC | at most 25 | 16.415 | fF | ff_hot | 10.806 | 16.415 | met |
-| Pair drain B capacitance of the comparator, without the DAC | at most 25 | 16.367 | fF | ff_hot | 10.8 | 16.367 | met |
-| OUTP capacitance of the comparator, without the level_down load | at most 25 | 5.9579 | fF | ff_hot | 3.2508 | 5.9579 | met |
-| OUTN capacitance of the comparator, without the level_down load | at most 25 | 6.2706 | fF | ff_hot | 3.5252 | 6.2706 | met |
+| Pair drain A capacitance of the comparator, without the DAC | at most 25 | 16.972 | fF | ff_hot | 11.155 | 16.972 | met |
+| Pair drain B capacitance of the comparator, without the DAC | at most 25 | 17.175 | fF | ff_hot | 11.252 | 17.175 | met |
+| OUTP capacitance of the comparator, without the level_down load | at most 25 | 6.9127 | fF | ff_hot | 4.1605 | 6.9127 | met |
+| OUTN capacitance of the comparator, without the level_down load | at most 25 | 7.0465 | fF | ff_hot | 4.2194 | 7.0465 | met |
 | Wrong decisions of the block bench, both signs | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Full-scale sink over half the tail current | at most 40 | 31.23 | % | ff_hot | 31.183 | 31.23 | met |
+| Full-scale sink over half the tail current | at most 40 | 31.154 | % | ss_cold | 31.001 | 31.154 | met |
 | Bias current change for a 300 mV AVDD step | at most 15 | 14.014 | % | ss_cold | 10.29 | 14.014 | met |
+| Pedestal current within 1% of its final value after AVDD reaches its level | at most 1.5 | 0.92136 | us | ss_cold | 0.6407 | 0.92136 | met |
 | Tail current mirrored from the bias | at least 70 | 96.816 | uA | ss_cold | 96.816 | 157.07 | met |
-| Slowest edge of OUT_H and OUT_HB from IN | at most 0.6 | 0.52551 | ns | ss_cold | 0.30964 | 0.52551 | met on the schematic |
-| Idle AVDD current with the input high | at most 100 | 0.82185 | nA | ff_hot | 2.0073e-05 | 0.82185 | met on the schematic |
-| Idle AVDD current with the input low | at most 100 | 0.76778 | nA | ff_hot | 1.553e-05 | 0.76778 | met on the schematic |
-| OUT_H after AVDD rises with DVDD absent | at most 0.1 | 2.7239e-08 | V | ff_hot | 1.4804e-12 | 2.7239e-08 | met on the schematic |
-| OUT_HB after AVDD rises with DVDD absent | at least 2.9 | 3 | V | ss_cold | 3 | 3.6 | met on the schematic |
+| Slowest edge of OUT_H and OUT_HB from IN | at most 0.6 | 0.47587 | ns | ss_cold | 0.30039 | 0.47587 | met on the schematic |
+| Idle AVDD current with the input high | at most 100 | 1.0455 | nA | ff_hot | 5.5862e-05 | 1.0455 | met on the schematic |
+| Idle AVDD current with the input low | at most 100 | 0.88254 | nA | ff_hot | 3.5039e-05 | 0.88254 | met on the schematic |
+| Highest OUT_H after AVDD rises over 1 us, 1 ms or 10 ms with DVDD absent, at the ramp's end and a ramp time later | at most 0.1 | 8.6059e-06 | V | ff_hot | 5.9383e-06 | 8.6059e-06 | met on the schematic |
+| Lowest OUT_HB after AVDD rises over 1 us, 1 ms or 10 ms with DVDD absent, at the ramp's end and a ramp time later | at least 2.9 | 2.9996 | V | ss_cold | 2.9996 | 3.5997 | met on the schematic |
+| Charge into IN over one rising edge divided by DVDD, the load on the INH inverter | at most 70 | 66.963 | fF | ff_hot | 56.719 | 66.963 | met on the schematic |
 | Slowest edge of OUT from OUTP or OUTN | at most 0.6 | 0.2258 | ns | ss_cold | 0.124 | 0.2258 | met on the schematic |
 | OUT held high 500 ns after OUTP | at least 1 | 1.08 | V | ss_cold | 1.08 | 1.32 | met on the schematic |
 | OUT held low 500 ns after OUTN | at most 0.1 | 5.3266e-06 | V | ff_hot | 1.5649e-09 | 5.3266e-06 | met on the schematic |
@@ -231,11 +237,14 @@ Longer runs outside CI, each recording its result in doc/records/, a failure too
 
 ## Run time
 
-Four clean-clone runs of `.ci/run` were made on this machine (8 cores) with the model bench, the flow and
-the four planted faults in them, and all four ended green with the same results table but for the model
-row's search step. Their CPU time grew through the day on the same decks (trim 75.2, 88.5 and 91.2 CPU
-minutes): the machine's speed moves by about a third from day to day, and earlier runs of the decks
-without the model took 137 to 194 CPU minutes.
+The clean-clone run of `.ci/run` at e5b2c8e (8 cores, HOME empty) took 1,338 s for `make test`, 22.8
+minutes for the whole script and 156.3 CPU minutes (154.1 user and 2.3 system, `times`), against 30 minutes
+on 8 cores and 180 CPU minutes, which is 90 minutes on a machine with 2 cores. It holds the model bench,
+its planted fault, the flow and the supply bench's steps inside the gate. The run at 655aedd took 158.6 CPU
+minutes up to the trim run that failed it, which left out the quench and trim_dac configurations (about
+1.5 CPU minutes). The machine's speed moves by about a third from day to day, and the earlier runs below
+took 196 to 229 CPU minutes on decks that were cheaper by the steps inside the gate and the model's
+fault.
 
 | Commit | make test wall time | Whole script | CPU minutes (user and system, `times`) |
 |---|---|---|---|
@@ -243,39 +252,39 @@ without the model took 137 to 194 CPU minutes.
 | 5fbc6da | 1,765 s | 29.8 minutes | 213.5 (211.1 and 2.4) |
 | 23c36d5 | 1,900 s | 32.1 minutes | 229.5 (226.8 and 2.7) |
 | 3333434 | 1,797 s | 30.4 minutes | 216.4 (213.9 and 2.5) |
+| e5b2c8e | 1,338 s | 22.8 minutes | 156.3 (154.1 and 2.3) |
 
-The budget for this stage is 30 minutes on 8 cores and 200 CPU minutes. The first run met the CPU time
-and the second the wall time, and the last two met neither (3333434 changed only how the model's block
-runs reach ngspice, with the same figures): on a machine with 2 cores the third would take
-about 115 minutes against the 120 allowed. The planted pair fault reruns the model bench at every corner
-with its searches stepped out to 87 to 141 mV, 23 to 25 CPU minutes of each run. Since 5fbc6da the model
-bench runs its three searches side by side, each in its own ngspice runs, so the fault's wall time fell
-from 560 s to 232 to 268 s.
+Two cuts brought the cost down, each measured before and after on the same runs (design notes, "Room for
+a machine with 2 cores"). The gate decks integrate with a charge tolerance of 1e-13 C instead of 1e-14 C,
+which took 40 to 48% off a trip search with the same levels to 0.25 mV, and the function bench
+co-simulates the trim logic at ss_cold and ff_hot (624 s of CPU at ss_cold before, 76 s after). The first
+gate of every deck now comes 500 ns after the start, an off period after the load clock, for about 5%
+more a search.
 
 The CPU minutes of each bench below are what `make signoff` printed after each run (benches/cpu_time.py: a
-command bench's children, a plain deck's analysis time). The configurations of the three drawn blocks
-took under a minute each.
+command bench's children, a plain deck's analysis time). The planted pair fault reruns the model bench at
+every corner and is not in the table. The configurations of the three drawn blocks took under a minute
+each.
 
-| Bench | Runs | e09b30b | 5fbc6da | 23c36d5 | Logic |
-|---|---|---|---|---|---|
-| trim | 40 | 75.2 | 88.5 | 91.2 | co-simulated |
-| function | 3 | 29.4 | 34.6 | 33.5 | transistors |
-| gates | 3 | 17.6 | 20.8 | 20.2 | co-simulated |
-| bounce | 3 | 9.3 | 9.5 | 11.1 | co-simulated |
-| supply | 3 | 6.9 | 7.8 | 8.5 | co-simulated |
-| model | 3 | 7.0 | 5.5 | 8.2 | co-simulated |
-| powerup | 3 | 5.5 | 5.6 | 7.0 | transistors |
-| delay | 3 | 3.6 | 4.1 | 3.8 | co-simulated |
-| power | 1 | 2.7 | 2.6 | 3.7 | transistors |
-| sar_flow | 1 | 2.2 | 2.2 | 2.4 | synthesised and routed |
-| sar_bench | 1 | 0.0 | 0.0 | 0.0 | RTL in Icarus |
-| sar_reset | 1 | 0.0 | 0.0 | 0.0 | RTL and gate netlist in Icarus |
-| comparator, level_up, quench, trim_dac, level_down, noise | 18 | 3.3 | 3.6 | 4.1 | none |
-| all | 83 | 162.6 | 184.6 | 193.8 | |
+| Bench | Runs | e09b30b | 5fbc6da | 23c36d5 | e5b2c8e | Logic at e5b2c8e |
+|---|---|---|---|---|---|---|
+| trim | 40 | 75.2 | 88.5 | 91.2 | 59.8 | co-simulated |
+| function | 3 | 29.4 | 34.6 | 33.5 | 10.1 | transistors at tt, co-simulated at ss_cold and ff_hot |
+| gates | 3 | 17.6 | 20.8 | 20.2 | 13.3 | co-simulated |
+| bounce | 3 | 9.3 | 9.5 | 11.1 | 7.1 | co-simulated |
+| supply | 3 | 6.9 | 7.8 | 8.5 | 11.3 | co-simulated |
+| model | 3 | 7.0 | 5.5 | 8.2 | 6.1 | co-simulated |
+| powerup | 3 | 5.5 | 5.6 | 7.0 | 7.3 | transistors |
+| delay | 3 | 3.6 | 4.1 | 3.8 | 2.6 | co-simulated |
+| power | 1 | 2.7 | 2.6 | 3.7 | 3.2 | transistors |
+| sar_flow | 1 | 2.2 | 2.2 | 2.4 | 2.5 | synthesised and routed |
+| sar_bench | 1 | 0.0 | 0.0 | 0.0 | 0.0 | RTL in Icarus |
+| sar_reset | 1 | 0.0 | 0.0 | 0.0 | 0.0 | RTL and gate netlist in Icarus |
+| comparator, level_up, quench, trim_dac, level_down, noise | 18 | 3.3 | 3.6 | 4.1 | 4.8 | none |
+| all | 83 | 162.6 | 184.6 | 193.8 | 127.9 | |
 
-No deck stopped on a too small time step in any of the three runs, so none was run again. The first cut's sign-off
-took 7,192 s and about 608 CPU minutes. The trim logic as transistors was three quarters of every device
-evaluation, so every bench but function, power and powerup co-simulates it in Icarus, and the DAC's and
-the counter bank's units are simulated as one instance each with m. `make logic-views` shows that both
-views give the same code and bits and trip levels within 0.25 mV at each corner
-(doc/records/logic_views.txt, run at 52ac7b6 on the schematics, 42 CPU minutes).
+No deck stopped on a too small time step in the run at e5b2c8e, so none was run again. The trim logic as
+transistors was three quarters of every device evaluation in the first cut, so every bench but function
+at tt, power and powerup co-simulates it in Icarus. `make logic-views` shows that both views give the same
+code and bits and trip levels within 0.25 mV at each corner (doc/records/logic_views.txt, run at
+6489350, 31 CPU minutes).
