@@ -21,6 +21,11 @@ MINIMUM_BOUNCE_MV = 20.0
 
 AVDD_RANGE = (3.0, 3.6)
 
+
+def function_gates():
+    """The short function sequence: an avalanche at 4 ns, a dark gate, one at 9 ns, a dark gate."""
+    return [Gate(4.0, 1), Gate(None, 0), Gate(9.0, 1), Gate(None, 0)]
+
 # Supply bench: 300 mV AVDD steps, static and inside the gate, where the range allows them
 AVDD_STEP = 0.3
 IN_GATE_STEPS = {"at RST falling": RST_FALL, "ending 2 ns before the strobe": STROBE - 2.0 - AVDD_STEP_EDGE}
@@ -72,7 +77,7 @@ def function(simulator, setting):
     anode = [require(trim_results, "anode_max"), require(trim_results, "anode_min")]
     wrong = 0
     for overvoltage in (0.5, 1.5):
-        gates = [Gate(4.0, 1), Gate(None, 0), Gate(9.0, 1), Gate(None, 0)]
+        gates = function_gates()
         sequence = Sequence(gates=gates, avdd=setting["avdd"], dvdd=setting["dvdd"],
                             cathode=BREAKDOWN + overvoltage, load_code=code,
                             waveforms=f"function_{overvoltage:g}V.data")
@@ -182,7 +187,7 @@ def logic_views(simulator, setting):
         view = Simulator(os.path.join(setting["folder"], logic), setting["header"], setting["netlist"],
                          setting["temperature"], logic)
         code, _ = trim(view, setting["avdd"], setting["dvdd"])
-        sequence_gates = [Gate(4.0, 1), Gate(None, 0), Gate(9.0, 1), Gate(None, 0)]
+        sequence_gates = function_gates()
         sequence = Sequence(gates=sequence_gates, avdd=setting["avdd"], dvdd=setting["dvdd"],
                             cathode=BREAKDOWN + 0.5, load_code=code)
         bits = bits_of(view.run(sequence, "gates"), len(sequence_gates), setting["dvdd"])

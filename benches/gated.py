@@ -488,9 +488,14 @@ def header_at(header, folder, temperature):
     return path
 
 
+def kit():
+    """The IHP SG13G2 kit's folder under PDK_ROOT."""
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+
+
 def write_spiceinit(folder):
     """ngspice's start-up file in a run folder: one thread and the kit's OSDI models."""
-    osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    osdi = kit() / "libs.tech" / "ngspice" / "osdi"
     models = sorted(osdi.glob("*.osdi"))
     if not models:
         raise BenchError(f"no OSDI models in {osdi}")
@@ -689,6 +694,8 @@ def trip_levels(simulator, targets, avdd, dvdd, temperature=None, phase_offset=5
     for target in targets:
         if len(target) not in (2, 3):
             raise BenchError(f"a target is (code, level) or (code, level, AVDD step), not {target}")
+    codes = [target[0] for target in targets]
+    steps = [target[2] if len(target) == 3 else None for target in targets]
     searches = [TripSearch(target[1], resolution=resolution) for target in targets]
     gates_run = 0
     rounds = 0
@@ -696,9 +703,7 @@ def trip_levels(simulator, targets, avdd, dvdd, temperature=None, phase_offset=5
         wanted = [(index, level) for index, search in enumerate(searches) for level in search.next_levels()]
         if not wanted:
             raise BenchError("an unfinished trip search asked for no gate")
-        gates = [Gate(code=targets[index][0], test=level,
-                      avdd_step=targets[index][2] if len(targets[index]) == 3 else None)
-                 for index, level in wanted]
+        gates = [Gate(code=codes[index], test=level, avdd_step=steps[index]) for index, level in wanted]
         sequence = Sequence(gates=gates, avdd=avdd, dvdd=dvdd, cathode=BREAKDOWN - 1.0,
                             phase_offset=phase_offset + 0.5 * gates_run, hold_read=False)
         rounds += 1

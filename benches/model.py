@@ -14,12 +14,11 @@ sys.path.insert(0, str(BENCHES.parent / "model"))
 import isalt_model as model  # noqa: E402
 from cpu_time import print_children_time  # noqa: E402
 from command import AVDD_RANGE, environment, report  # noqa: E402
-from gated import (BREAKDOWN, BenchError, Simulator, header_at, run_deck, trim, trip_levels,  # noqa: E402
+from gated import (BREAKDOWN, BenchError, Simulator, header_at, kit, run_deck, trim, trip_levels,  # noqa: E402
                    worst_shift, write_spiceinit)
 
 CORE_DECK = BENCHES / "model_core.spice"
-STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / \
-    "spice" / "sg13g2_stdcell.spice"
+STANDARD_CELLS = kit() / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 
 # the model is compared with the transistors at these codes
 CODES = (0, 15, 31)

@@ -8,8 +8,8 @@ from pathlib import Path
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from command import bits_of  # noqa: E402
-from gated import ROOT, BREAKDOWN, BenchError, Gate, Sequence, Simulator, trim, wrong_bits  # noqa: E402
+from command import bits_of, function_gates  # noqa: E402
+from gated import ROOT, BREAKDOWN, BenchError, Sequence, Simulator, kit, trim, wrong_bits  # noqa: E402
 
 FOLDER = ROOT / "build" / "run"
 LOGIC = "cosim"
@@ -24,17 +24,17 @@ CORNER_LIBRARIES = [("cornerMOSlv.lib", "mos_tt"), ("cornerMOShv.lib", "mos_tt")
 CELL_NETLISTS = ["build/merged/quench.spice", "build/merged/comparator.spice", "build/merged/trim_dac.spice",
                  "build/cells/level_up.spice", "build/cells/level_down.spice"]
 
-GATES = [Gate(4.0, 1), Gate(None, 0), Gate(9.0, 1), Gate(None, 0)]
+GATES = function_gates()
 
 
 def write_header(path):
-    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    models = kit() / "libs.tech" / "ngspice" / "models"
+    bondpad = models / "sg13g2_bondpad.lib"
+    for model in [models / library for library, _ in CORNER_LIBRARIES] + [bondpad]:
+        if not model.is_file():
+            raise BenchError(f"missing model file {model}")
     lines = ["* tt"] + [f".lib {models / library} {section}" for library, section in CORNER_LIBRARIES]
-    lines += [f".include {models / 'sg13g2_bondpad.lib'}", f".temp {TEMPERATURE}", f".param vdd={AVDD}",
-              f".param dvdd={DVDD}"]
-    for line in lines[1:-3]:
-        if not Path(line.split()[1]).is_file():
-            raise BenchError(f"missing model file {line.split()[1]}")
+    lines += [f".include {bondpad}", f".temp {TEMPERATURE}", f".param vdd={AVDD}", f".param dvdd={DVDD}"]
     path.write_text("\n".join(lines) + "\n")
 
 
