@@ -253,6 +253,7 @@ fault.
 | 23c36d5 | 1,900 s | 32.1 minutes | 229.5 (226.8 and 2.7) |
 | 3333434 | 1,797 s | 30.4 minutes | 216.4 (213.9 and 2.5) |
 | e5b2c8e | 1,338 s | 22.8 minutes | 156.3 (154.1 and 2.3) |
+| f5de1f0 | 1,230 s | 21.0 minutes | 143.9 (141.8 and 2.1), the same results table as e5b2c8e |
 
 Two cuts brought the cost down, each measured before and after on the same runs (design notes, "Room for
 a machine with 2 cores"). The gate decks integrate with a charge tolerance of 1e-13 C instead of 1e-14 C,
