@@ -24,7 +24,7 @@ cbranch branch VSS 3.2p
 .subckt isalt_board AVDD_SUPPLY DVDD_SUPPLY TEST_SUPPLY CATHODE_SUPPLY VREF_SUPPLY
 + RST_DRIVE INH_DRIVE CLK_DRIVE CAL_DRIVE LOAD_DRIVE RSTN_DRIVE
 + CODE_IN4_DRIVE CODE_IN3_DRIVE CODE_IN2_DRIVE CODE_IN1_DRIVE CODE_IN0_DRIVE
-+ COUNTER_CLOCK_DRIVE TRIGGER OUT CODE4 CODE3 CODE2 CODE1 CODE0 DONE cathode_bias=19.44 spad_forward=0
++ COUNTER_CLOCK_DRIVE TRIGGER OUT CODE4 CODE3 CODE2 CODE1 CODE0 DONE cathode_bias=19.44 spad_forward=0 out_load=20f
 
 * bond wires
 xbond_avdd AVDD_SUPPLY AVDD bond_wire
@@ -58,7 +58,7 @@ xspad ANODE CATHODE TRIGGER spad bias={cathode_bias} forward={spad_forward}
 xcounters COUNTER_CLOCK DVDD VSS counter_bank
 
 * next stages on the outputs
-cout OUT VSS 20f
+cout OUT VSS {out_load}
 ccode4 CODE4 VSS 10f
 ccode3 CODE3 VSS 10f
 ccode2 CODE2 VSS 10f

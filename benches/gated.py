@@ -85,6 +85,7 @@ class Sequence:
     delay_gates: tuple = ()
     waveforms: str | None = None
     avalanche_end: float = STROBE
+    out_load: float | None = None
 
     def gate_start(self, index):
         return FIRST_GATE + index * PERIOD
@@ -258,6 +259,15 @@ OUTPUT_LATCH = "xboard.xdut.xshift_out"
 READY_CHECK = 5.0
 
 
+def out_load_parameter(sequence):
+    """OUT's load on the board, in fF, where a sequence sets one other than the board's 20 fF."""
+    if sequence.out_load is None:
+        return ""
+    if not sequence.out_load > 0:
+        raise BenchError(f"an OUT load of {sequence.out_load} fF")
+    return f" out_load={sequence.out_load:g}f"
+
+
 def deck(sequence, header, netlist, title, logic="transistors"):
     """The text of one ngspice deck for a gate sequence."""
     if logic not in LOGIC_VIEWS:
@@ -322,7 +332,7 @@ def deck(sequence, header, netlist, title, logic="transistors"):
         "+ rst_drive inh_drive clk_drive cal_drive load_drive rstn_drive",
         "+ code_in4_drive code_in3_drive code_in2_drive code_in1_drive code_in0_drive",
         f"+ counter_clock_drive trigger out code4 code3 code2 code1 code0 done isalt_board"
-        f" cathode_bias={sequence.cathode}",
+        f" cathode_bias={sequence.cathode}" + out_load_parameter(sequence),
         "",
         "* OUT starts low, as after a dark gate. The operating point leaves the SR latch of level_down in",
         "* either state, and the first decision of a deck moves by up to 2 mV with the state it flips from.",
@@ -589,13 +599,20 @@ class TripSearch:
     The window around the expected level is taken as bracketing the trip, so its ends cost no gate. Where
     the bisection lands on an end, that end is tested, and if the trip lies beyond it the search steps out
     at doubling distances until the bit changes, then bisects again. A trip beyond the limit fails.
+
+    A search that expects trips far from its centre tests the end on the trip's side right after the
+    first gate (bracket_first), and may stop at a coarser resolution far out, a fraction (relative) of the
+    distance from the centre.
     """
 
-    def __init__(self, center, half_width=0.008, limit=0.256, resolution=0.001):
+    def __init__(self, center, half_width=0.008, limit=0.256, resolution=0.001, relative=0.0,
+                 bracket_first=False):
         self.center = center
         self.half_width = half_width
         self.limit = limit
         self.resolution = resolution
+        self.relative = relative
+        self.bracket_first = bracket_first
         self.low, self.high = center - half_width, center + half_width
         self.tested = {"low": False, "high": False}
         self.outward = None
@@ -606,6 +623,8 @@ class TripSearch:
             return []
         if self.outward is not None:
             return [self.outward]
+        if self.bracket_first and self.tested["low"] != self.tested["high"]:
+            return [self.high if self.tested["low"] else self.low]
         if not self._narrow():
             return [(self.low + self.high) / 2]
         if not self.tested["high"]:
@@ -613,7 +632,11 @@ class TripSearch:
         return [self.low]
 
     def _narrow(self):
-        return self.high - self.low <= self.resolution * 1.000001
+        distance = abs((self.low + self.high) / 2 - self.center)
+        return self.high - self.low <= max(self.resolution, self.relative * distance) * 1.000001
+
+    def _end_test(self):
+        return self.bracket_first or self._narrow()
 
     def _settle(self):
         if self.outward is None and self._narrow() and all(self.tested.values()):
@@ -652,14 +675,14 @@ class TripSearch:
                     self.low = level
                 self.tested = {"low": True, "high": True}
             return
-        if level == self.high and not self.tested["high"] and self._narrow():
+        if level == self.high and not self.tested["high"] and self._end_test():
             self.tested["high"] = True
             if not bit:
                 self.low = level
                 self.tested["low"] = True
                 self._step_out(level, upward=True)
             return
-        if level == self.low and not self.tested["low"] and self._narrow():
+        if level == self.low and not self.tested["low"] and self._end_test():
             self.tested["low"] = True
             if bit:
                 self.high = level
@@ -684,19 +707,21 @@ def find_trip(decide, center, **settings):
     return search.result
 
 
-def trip_levels(simulator, targets, avdd, dvdd, temperature=None, phase_offset=5.25, resolution=0.001):
+def trip_levels(simulator, targets, avdd, dvdd, temperature=None, phase_offset=5.25, resolution=0.001,
+                **settings):
     """Trip levels of the anode, one search per (code, expected level), run side by side.
 
     Each round is one transient: a load, then one gate for each level that a search asks for, with
     TEST at that level and the gate's own code. The cathode stays 1 V below breakdown. A target may
-    carry a third item, an AVDD step (start in ns, change in V) inside each of its gates.
+    carry a third item, an AVDD step (start in ns, change in V) inside each of its gates. Other settings
+    go to each TripSearch.
     """
     for target in targets:
         if len(target) not in (2, 3):
             raise BenchError(f"a target is (code, level) or (code, level, AVDD step), not {target}")
     codes = [target[0] for target in targets]
     steps = [target[2] if len(target) == 3 else None for target in targets]
-    searches = [TripSearch(target[1], resolution=resolution) for target in targets]
+    searches = [TripSearch(target[1], resolution=resolution, **settings) for target in targets]
     gates_run = 0
     rounds = 0
     while any(search.result is None for search in searches):

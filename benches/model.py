@@ -23,18 +23,19 @@ STANDARD_CELLS = kit() / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdce
 # the model is compared with the transistors at these codes
 CODES = (0, 15, 31)
 
-# The row allows 10 mV either way, so the transistors' trip points are searched to 2 mV, a gate a search
-# fewer than the 1 mV of the trim bench.
-TRIP_RESOLUTION = 0.002
+# The transistors' trip points are searched to 0.5 mV within 10 mV of the model. Beyond it the row fails
+# anyway, so a far trip point, as with a planted pair fault, is bracketed first and found to 5% of its
+# distance from the model, which takes about 10 gates instead of 17.
+TRIP_RESOLUTION = 0.0005
+FAR_RESOLUTION = 0.05
 
 # gate timing of the block runs, in ns
 GATE_START = 1.0
 STROBE = 10.0
 
-# The drain currents over the integration time move with the input difference, since away from its
-# trip point the latch starts to decide. Each code's block run therefore sits at the model's own trip
-# point, found by secant steps from the design point: the model moves about half as fast as the level.
-PASSES = 3
+# latch outputs in the strobe runs, shorted, and in the pair's ac runs, open
+LATCH_SHORT = 1.0
+LATCH_OPEN = 1e12
 
 FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)\s*$", re.M)
 
@@ -139,10 +140,10 @@ class BlockRuns:
         self.netlist = Path(netlist)
         self.count = 0
 
-    def deck(self, control, avdd, dvdd, cathode):
+    def deck(self, control, avdd, dvdd, cathode, latch_short=LATCH_OPEN):
         template = CORE_DECK.read_text().splitlines()
         parameters = {"test_level": model.THRESHOLD, "cathode": cathode, "t_start": f"{GATE_START}n",
-                      "track": 0, **code_bits(model.MIDSCALE)}
+                      "track": 0, "latch_short": latch_short, **code_bits(model.MIDSCALE)}
         lines = [template[0], f".include {self.header}", f".include {self.netlist}", f".include {STANDARD_CELLS}",
                  f".param vdd = {avdd}", f".param dvdd = {dvdd}"]
         lines += [f".param {name} = {value}" for name, value in parameters.items()]
@@ -150,9 +151,10 @@ class BlockRuns:
         lines += [".control", "set num_threads=1"] + control + [".endc", ".end", ""]
         return "\n".join(lines)
 
-    def run(self, name, control, avdd, dvdd, cathode):
+    def run(self, name, control, avdd, dvdd, cathode, latch_short=LATCH_OPEN):
         self.count += 1
-        return run_deck(self.folder, f"block{self.count:02d}_{name}", self.deck(control, avdd, dvdd, cathode))
+        deck = self.deck(control, avdd, dvdd, cathode, latch_short)
+        return run_deck(self.folder, f"block{self.count:02d}_{name}", deck)
 
     def pair(self, avdd, dvdd, cathode):
         log = self.run("pair", pair_control(avdd), avdd, dvdd, cathode)
@@ -160,7 +162,7 @@ class BlockRuns:
 
     def strobe(self, levels, avdd, dvdd, cathode):
         """{code: model.Strobe} for each (code, TEST level)."""
-        log = self.run("strobe", strobe_control(levels, avdd), avdd, dvdd, cathode)
+        log = self.run("strobe", strobe_control(levels, avdd), avdd, dvdd, cathode, LATCH_SHORT)
         return strobe_figures(log, levels)
 
 
@@ -180,35 +182,22 @@ def strobe_figures(log, levels):
     return strobe
 
 
-def block_parameters(blocks, codes, avdd, dvdd, cathode=BREAKDOWN - 1.0, passes=PASSES):
-    """The model's parameters at the trim bias, each code's block run at the model's trip point, and the
-    bias branch's supply slope (per V) from the tail current at the stepped AVDD."""
+def block_parameters(blocks, codes, avdd, dvdd, cathode=BREAKDOWN - 1.0):
+    """The model's parameters at the trim bias, and the bias branch's supply slope (per V) from the tail
+    current at the stepped AVDD.
+
+    Each code's block run sits at the design point's trip level with the latch outputs shorted, so its
+    currents do not depend on where the transistors or the model put the trip.
+    """
     pair = blocks.pair(avdd, dvdd, cathode)
     levels = {code: model.trip_point(code, model.DESIGN) for code in codes}
-    history = {code: [] for code in codes}
-    for _ in range(passes):
-        strobe = blocks.strobe(sorted(levels.items()), avdd, dvdd, cathode)
-        parameters = model.Parameters(pair["pair_gm"], pair["tail_current"], strobe)
-        for code in codes:
-            history[code].append((levels[code], model.trip_point(code, parameters)))
-            levels[code] = self_consistent_level(history[code])
+    strobe = blocks.strobe(sorted(levels.items()), avdd, dvdd, cathode)
+    parameters = model.Parameters(pair["pair_gm"], pair["tail_current"], strobe)
     for code in codes:
-        level, predicted = history[code][-1]
-        print(f"code {code}: block run at {level * 1e3:.2f} mV, model {predicted * 1e3:.2f} mV", flush=True)
+        print(f"code {code}: block run at {levels[code] * 1e3:.2f} mV, model "
+              f"{model.trip_point(code, parameters) * 1e3:.2f} mV", flush=True)
     slope = (pair["stepped_tail_current"] / pair["tail_current"] - 1) / supply_step(avdd)
     return parameters, slope
-
-
-def self_consistent_level(history):
-    """Next level of a block run, from (level, model trip point) pairs: a secant step to where they meet."""
-    level, predicted = history[-1]
-    if len(history) < 2:
-        return predicted
-    previous_level, previous_predicted = history[-2]
-    gap, previous_gap = predicted - level, previous_predicted - previous_level
-    if gap == previous_gap:
-        return predicted
-    return level - gap * (level - previous_level) / (gap - previous_gap)
 
 
 # the noise bench's bandwidth, half the inverse of the 1.5 ns integration, and the VREF filter
@@ -258,7 +247,7 @@ def transistor_trips(setting, targets, resolution=TRIP_RESOLUTION):
         simulator = Simulator(Path(setting["folder"]) / f"search_code{code}", setting["header"],
                               setting["netlist"], setting["temperature"], "cosim")
         [level] = trip_levels(simulator, [(code, center)], setting["avdd"], setting["dvdd"],
-                              resolution=resolution)
+                              resolution=resolution, relative=FAR_RESOLUTION, bracket_first=True)
         print(f"code {code}: trip point found in {simulator.count} rounds", flush=True)
         return level
 

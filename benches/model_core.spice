@@ -19,22 +19,22 @@ rclk clk_drive clk 50
 
 * control inputs to AVDD as in the macro
 xinh_invert inh_b inh dvdd 0 sg13g2_inv_4
-xshift_inh inh_b inh_hb inh_h dvdd avdd 0 level_up
-xshift_rst rst rst_h rst_hb dvdd avdd 0 level_up
-xshift_clk clk clk_h clk_hb dvdd avdd 0 level_up
+xshift_inh inh_b inh_hb inh_h dvdd avdd 0 vbp level_up
+xshift_rst rst rst_h rst_hb dvdd avdd 0 vbp level_up
+xshift_clk clk clk_h clk_hb dvdd avdd 0 vbp level_up
 
 * SPAD junction at the trim bias, with the anode wiring
 cjunction anode cathode {1.465p / sqrt(1 + cathode / 0.99)}
 cwire_anode anode 0 17f
 
 * vinput carries the ac input of the transconductance run; vsense_tail the comparator's AVDD current
-xquench anode test rst_h rst_hb inh_hb avdd 0 quench
+xquench anode test rst_h inh_hb avdd 0 quench
 vinput anode input dc 0 ac 0
 vsense_tail avdd avdd_comparator 0
 xcomparator input vref test da db outp outn clk_h clk_hb inh_h vbp avdd_comparator 0 comparator
 
 * the splits carry the sink currents of each drain
-xdac da_dac db_dac vbp code4 code3 code2 code1 code0 avdd 0 trim_dac
+xdac da_dac db_dac vbp code4 code3 code2 code1 code0 avdd dvdd 0 trim_dac
 vsplit_da da da_dac 0
 vsplit_db db db_dac 0
 vcode4 code4 0 {dvdd * code_bit4}
@@ -51,5 +51,9 @@ cwire_outp outp 0 10f
 cwire_outn outn 0 10f
 xshift_out outp outn out dvdd 0 level_down
 cout out 0 20f
+
+* The strobe runs close this short across the latch outputs, so that the latch cannot decide while the
+* sink currents are measured, whatever the input. The outputs still rise together as at a trip point.
+rlatch_short outp outn {latch_short}
 
 .option method=gear reltol=1e-4

@@ -16,7 +16,6 @@ rvref vref_supply vref 10k
 
 * armed and tracking: reset open, inhibit off, tail on, latch outputs held low
 vrst_h rst_h 0 0
-vrst_hb rst_hb 0 {vdd}
 vinh_hb inh_hb 0 {vdd}
 vinh_h inh_h 0 0
 vclk_h clk_h 0 0
@@ -32,10 +31,10 @@ vcode0 code0 0 0
 * anode with the SPAD and its wiring; the input source sits between the anode and the pair
 xspad anode cathode trigger spad
 cwire_anode anode 0 17f
-xquench anode test rst_h rst_hb inh_hb avdd 0 quench
+xquench anode test rst_h inh_hb avdd 0 quench
 vin anode inp dc 0 ac 1
 xcomparator inp vref test da db outp outn clk_h clk_hb inh_h vbp avdd 0 comparator
-xdac da db vbp code4 code3 code2 code1 code0 avdd 0 trim_dac
+xdac da db vbp code4 code3 code2 code1 code0 avdd dvdd 0 trim_dac
 cwire_da da 0 7f
 cwire_db db 0 7f
 

@@ -20,9 +20,9 @@ MODELS = ROOT / "build" / "run" / "header.spice"
 CORNER_LIBRARIES = [("cornerMOSlv.lib", "mos_tt"), ("cornerMOShv.lib", "mos_tt"), ("cornerRES.lib", "res_typ"),
                     ("cornerCAP.lib", "cap_typ"), ("cornerHBT.lib", "hbt_typ"), ("cornerDIO.lib", "dio_tt")]
 
-# drawn blocks from their extracted layouts, the others from their schematics
+# every block from its extracted layout
 CELL_NETLISTS = ["build/merged/quench.spice", "build/merged/comparator.spice", "build/merged/trim_dac.spice",
-                 "build/cells/level_up.spice", "build/cells/level_down.spice"]
+                 "build/merged/level_up.spice", "build/merged/level_down.spice"]
 
 GATES = function_gates()
 

@@ -16,16 +16,19 @@ from cpu_time import print_children_time  # noqa: E402
 CODES = 32
 THRESHOLD_UV = 250000
 
-# what the bench must cover: offsets past both ends of the trim range, in fine steps, and the
-# searches after CAL fell and after RSTN at every gate of a search
+# what the bench must cover: offsets past both ends of the trim range, in fine steps, the searches
+# after CAL fell and after RSTN at every gate of a search, and gates with CAL low after every search
+# of the sweep, enough of them for DECISION to take both levels
 SWEEP_MARGIN_UV = 2000
 SWEEP_STEP_UV = 250
 ABORTED_SEARCHES = 5
 RESET_SEARCHES = 7
+IDLE_GATES = 2
 
 SWEEP_LINE = re.compile(r"^sweep: (\d+) searches, offsets (-?\d+) to (-?\d+) uV in (\d+) uV steps$")
 ABORTED_LINE = re.compile(r"^aborted: (\d+) searches after CAL fell$")
 RESET_LINE = re.compile(r"^reset: (\d+) searches after RSTN$")
+IDLE_LINE = re.compile(r"^idle: (\d+) searches, each followed by (\d+) gates with CAL and LOAD low$")
 
 TABLE = "trip_table.txt"
 NETLIST = ROOT / "build" / "logic" / "trim_sar.v"
@@ -98,6 +101,11 @@ def check_coverage(text, table):
     reset, = single_match(RESET_LINE, text, "the searches after RSTN")
     if reset < RESET_SEARCHES:
         raise BenchError(f"{reset} searches after RSTN, fewer than {RESET_SEARCHES}")
+    idle, gates = single_match(IDLE_LINE, text, "the gates with CAL low after a search")
+    if idle < count:
+        raise BenchError(f"{idle} searches were followed by gates with CAL low, fewer than the sweep's {count}")
+    if gates < IDLE_GATES:
+        raise BenchError(f"{gates} gates with CAL low after each search, fewer than {IDLE_GATES}")
 
 
 # Tools
@@ -163,7 +171,9 @@ def reset(folder):
         name = "sar_reset_" + view.split()[0].lower()
         output = compile_and_run(folder, name, [ROOT / "logic" / "sar_reset.sv", *sources], "sar_reset", options)
         count = summary(output, "unknown_outputs")
-        print(f"{view}, {output.splitlines()[0]}")
+        for line in output.splitlines():
+            if line.strip() and not line.startswith("unknown_outputs"):
+                print(f"{view}, {line}")
         print(f"{view}: {count} unknown outputs")
         total += count
     print(f"unknown_outputs = {total}", flush=True)

@@ -7,10 +7,9 @@ E {}
 C {iopin.sym} -300 -400 0 0 {name=p1 lab=ANODE}
 C {iopin.sym} -300 -360 0 0 {name=p2 lab=TEST}
 C {ipin.sym} -300 -320 0 0 {name=p3 lab=RST_H}
-C {ipin.sym} -300 -280 0 0 {name=p4 lab=RST_HB}
-C {ipin.sym} -300 -240 0 0 {name=p5 lab=INH_HB}
-C {iopin.sym} -300 -200 0 0 {name=p6 lab=AVDD}
-C {iopin.sym} -300 -160 0 0 {name=p7 lab=VSS}
+C {ipin.sym} -300 -280 0 0 {name=p4 lab=INH_HB}
+C {iopin.sym} -300 -240 0 0 {name=p5 lab=AVDD}
+C {iopin.sym} -300 -200 0 0 {name=p6 lab=VSS}
 T {Reset, dummy and inhibit} 0 -460 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 100 -300 0 0 {name=Mreset l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 -330 0 1 {name=l1 lab=ANODE}
@@ -20,7 +19,7 @@ C {lab_pin.sym} 120 -300 0 1 {name=l4 lab=VSS}
 T {about 400 ohm, settles 330 fF to 1 mV in 1.5 ns} 40 -250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 500 -300 0 0 {name=Mdummy l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 -330 0 1 {name=l5 lab=ANODE}
-C {lab_pin.sym} 480 -300 0 0 {name=l6 lab=RST_HB}
+C {lab_pin.sym} 480 -300 0 0 {name=l6 lab=DUMMY_GATE}
 C {lab_pin.sym} 520 -270 0 1 {name=l7 lab=ANODE}
 C {lab_pin.sym} 520 -300 0 1 {name=l8 lab=VSS}
 T {half of Mreset, takes back its channel charge} 440 -250 0 0 0.2 0.2 {}
@@ -84,3 +83,25 @@ C {sg13g2_pr/cap_cmim.sym} 500 420 0 0 {name=Cfilter model=cap_cmim w=26e-6 l=20
 C {lab_pin.sym} 500 390 0 1 {name=l43 lab=QUENCH_GATE}
 C {lab_pin.sym} 500 450 0 1 {name=l44 lab=TEST}
 T {780 fF, bottom plate on TEST} 560 400 0 0 0.2 0.2 {}
+T {Dummy gate driver} 0 560 0 0 0.3 0.3 {}
+T {The dummy's gate swings to a filtered copy of AVDD, for the same reason as the quench gates. Its own filter keeps the dummy's gate charge, drawn at each RST fall, off QUENCH_GATE.} 0 590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 700 0 0 {name=Mdummy_drive_p l=0.4u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 670 0 1 {name=l45 lab=DUMMY_SUPPLY}
+C {lab_pin.sym} 80 700 0 0 {name=l46 lab=RST_H}
+C {lab_pin.sym} 120 730 0 1 {name=l47 lab=DUMMY_GATE}
+C {lab_pin.sym} 120 700 0 1 {name=l48 lab=DUMMY_SUPPLY}
+T {small, drives only the dummy's gate, drawn as Minhibit} 40 750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 850 0 0 {name=Mdummy_drive_n l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 820 0 1 {name=l49 lab=DUMMY_GATE}
+C {lab_pin.sym} 80 850 0 0 {name=l50 lab=RST_H}
+C {lab_pin.sym} 120 880 0 1 {name=l51 lab=VSS}
+C {lab_pin.sym} 120 850 0 1 {name=l52 lab=VSS}
+T {a third of Mdummy_drive_p, about as fast at RST rising} 40 900 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 500 720 0 0 {name=Rdummy_filter w=0.5e-6 l=18.5e-6 model=rppd body=VSS spiceprefix=X b=17 m=1}
+C {lab_pin.sym} 500 690 0 1 {name=l53 lab=AVDD}
+C {lab_pin.sym} 500 750 0 1 {name=l54 lab=DUMMY_SUPPLY}
+T {as Rfilter} 540 700 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 900 720 0 0 {name=Cdummy_filter model=cap_cmim w=26e-6 l=20e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 900 690 0 1 {name=l55 lab=DUMMY_SUPPLY}
+C {lab_pin.sym} 900 750 0 1 {name=l56 lab=TEST}
+T {as Cfilter, keeps the dip from the dummy's gate charge under 50 mV} 960 700 0 0 0.2 0.2 {}

@@ -13,7 +13,8 @@ C {ipin.sym} -900 -100 0 0 {name=p6 lab=CODE2}
 C {ipin.sym} -900 -60 0 0 {name=p7 lab=CODE1}
 C {ipin.sym} -900 -20 0 0 {name=p8 lab=CODE0}
 C {iopin.sym} -900 20 0 0 {name=p9 lab=AVDD}
-C {iopin.sym} -900 60 0 0 {name=p10 lab=VSS}
+C {iopin.sym} -900 60 0 0 {name=p11 lab=DVDD}
+C {iopin.sym} -900 100 0 0 {name=p10 lab=VSS}
 T {one diode on the resistor, so no start-up circuit} -120 -150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MREF l=2u w=2u ng=1 m=4 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=AVDD}
@@ -131,11 +132,11 @@ C {lab_pin.sym} 1420 230 0 1 {name=l306 lab=VSS}
 C {lab_pin.sym} 1420 200 0 1 {name=l307 lab=VSS}
 T {Long and narrow, so that VCL sits about one threshold above the clamp level} 1440 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1800 100 0 0 {name=MCLAMP l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 70 0 1 {name=l308 lab=AVDD}
+C {lab_pin.sym} 1820 70 0 1 {name=l308 lab=DVDD}
 C {lab_pin.sym} 1780 100 0 0 {name=l309 lab=VCL}
 C {lab_pin.sym} 1820 130 0 1 {name=l310 lab=DA}
 C {lab_pin.sym} 1820 100 0 1 {name=l311 lab=VSS}
-T {DA clamp. With the window shut it holds DA at 0.2 to 0.4 V and feeds the switched-on units, so they stay\nsaturated and their channel charge does not move VBN when the window opens. Off while DA tracks.\nDB has none, because the pedestal would then draw its current from AVDD with DVDD absent.} 1840 140 0 0 0.2 0.2 {}
+T {DA clamp. With the window shut it holds DA at 0.2 to 0.4 V and feeds the switched-on units, so they stay\nsaturated and their channel charge does not move VBN when the window opens. Off while DA tracks.\nIts drain is on DVDD, about 0.7 V above DA, so AVDD does not carry the code's current through the off period.\nWith DVDD absent CODE is 00000, so it feeds nothing. DB has none, because the pedestal would then draw its\ncurrent with DVDD absent.} 1840 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 500 0 0 {name=MCAP l=8u w=9u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 470 0 1 {name=l312 lab=VSS}
 C {lab_pin.sym} 1380 500 0 0 {name=l313 lab=VBN}

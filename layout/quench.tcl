@@ -10,11 +10,13 @@ proc rect {layer x0 y0 x1 y1} {
     paint $layer
 }
 
-# The generator centres a cell on its poly, and with only the top gate contact drawn the poly reaches
-# 0.19 um further above the channel than below, so the channel centre sits 0.095 um under the cell centre.
+# The generator centres a cell on its poly, and with only one gate contact drawn the poly reaches
+# 0.19 um further on that side, so the channel centre sits 0.095 um away from the cell centre.
 proc device {name type x y args} {
     set parameters [dict merge {topc 1 botc 0 doports 0} $args]
-    set shift [expr {[dict get $parameters botc] ? 0.0 : 0.095}]
+    set top [dict get $parameters topc]
+    set bottom [dict get $parameters botc]
+    set shift [expr {$top && !$bottom ? 0.095 : (!$top && $bottom ? -0.095 : 0.0)}]
     box 0 0 0 0
     magic::gencell sg13g2::$type $name {*}$parameters
     cellname rename [instance list celldef $name] quench_$name
@@ -99,13 +101,25 @@ set gate_line_y 9.3
 set resistor_leg 19.14
 set resistor_x 23.88
 set terminal_y 1.2
-set resistor_y [expr {$terminal_y + $resistor_leg / 2.0 + 0.125}]
 set gate_end [expr {$resistor_x - 8.33}]
 set supply_end [expr {$resistor_x + 8.33}]
 set capacitor_x 6.3
 set capacitor_y 0.3
+set avdd_line_y 21.0
 
-set ring_top 21.7
+# The dummy's driver stands in the west column above the inhibit pMOS. Its filter repeats the quench
+# gate filter north of it, and the two capacitors' bottom plates join on TEST.
+set drive_y 17.8
+set drive_n_x 1.05
+set drive_p_x 3.95
+set dummy_line_x 1.9
+set dummy_rst_x 6.0
+set dummy_terminal_y 22.9
+set dummy_capacitor_y 21.8
+set supply_hub_x [expr {$drive_p_x + 0.9}]
+set supply_hub_y 23.1
+
+set ring_top 43.4
 set ring_right 33.5
 set ring_bottom [expr {min(0.0, $quench_y(6) - $quench_width / 2.0 - 1.05)}]
 
@@ -125,6 +139,12 @@ for {set segment 1} {$segment <= 6} {incr segment} {
     device Mquench$segment sg13_hv_nmos $quench_x $quench_y($segment) \
         w $quench_width l $quench_length nf 1 m 1 guard 0 viasrc 0 viadrn 0 viagate 0
 }
+
+# The driver's pMOS is drawn as the inhibit pMOS, in a well of its own on DUMMY_SUPPLY.
+device Mdummy_drive_n sg13_hv_nmos $drive_n_x $drive_y w 0.5 l 0.45 nf 1 m 1 guard 0 \
+    topc 0 botc 1 viasrc 0 viadrn 0 viagate 0
+device Mdummy_drive_p sg13_hv_pmos $drive_p_x $drive_y w 1.5 l 0.4 nf 1 m 1 guard 1 \
+    botc 1 viasrc 0 viadrn 60 viagate 100
 
 # Substrate ring
 
@@ -184,9 +204,8 @@ via1 $quench_x $inhibit_y
 
 # Gates
 
-set rst_hb_y [gate_landing $dummy_x [expr {$reset_y + 1.0}]]
-via13 $dummy_x $rst_hb_y
-rect m3 $dummy_x [expr {$rst_hb_y - 0.15}] [expr {$ring_right + 0.5}] [expr {$rst_hb_y + 0.15}]
+set dummy_gate_y [gate_landing $dummy_x [expr {$reset_y + 1.0}]]
+via13 $dummy_x $dummy_gate_y
 
 set rst_h_y [gate_landing $reset_x [expr {$reset_y + 2.0}]]
 via13 $reset_x $rst_h_y
@@ -210,58 +229,128 @@ rect m1 [expr {$quench_x - 0.08}] [expr {$quench_y(6) + $quench_width / 2.0 + 0.
 via1 $quench_x $gate_line_y
 rect m2 [expr {$quench_x - 0.15}] [expr {$gate_line_y - 0.15}] [expr {$gate_end + 0.15}] [expr {$gate_line_y + 0.15}]
 
+# Filter resistors and capacitors
+
 # Magic's l of 19.14 um gives the kit PCell's 18.5 um legs and seventeen bends. Bar contacts are
-# off because they fail CntB.h1.
-box 0 0 0 0
-magic::gencell sg13g2::rppd filter_resistor w 0.5 l $resistor_leg nx 18 snake 1 bar 0 guard 0
-select cell filter_resistor
-lassign [box values] x0 y0 x1 y1
-move to [expr {$resistor_x - ($x1 - $x0) / 2.0}] [expr {$resistor_y - ($y1 - $y0) / 2.0}]
-units internal
-set resistor_box [box values]
-units microns
-flatten -doinplace filter_resistor
-select clear
+# off because they fail CntB.h1. The generator leaves out 0.13 um of poly between the body and the
+# far contact, which is filled here, or that end is open.
+proc filter_resistor {name terminal_y} {
+    set center_y [expr {$terminal_y + $::resistor_leg / 2.0 + 0.125}]
+    set east_end [expr {$::resistor_x + 8.33}]
+    box 0 0 0 0
+    magic::gencell sg13g2::rppd $name w 0.5 l $::resistor_leg nx 18 snake 1 bar 0 guard 0
+    select cell $name
+    lassign [box values] x0 y0 x1 y1
+    move to [expr {$::resistor_x - ($x1 - $x0) / 2.0}] [expr {$center_y - ($y1 - $y0) / 2.0}]
+    units internal
+    set bounds [box values]
+    units microns
+    flatten -doinplace $name
+    select clear
+    rect poly [expr {$east_end - 0.25}] [expr {$terminal_y + 0.1}] [expr {$east_end + 0.25}] \
+        [expr {$terminal_y + 0.24}]
+    box [expr {$::resistor_x - 9.0}] [expr {$terminal_y - 0.5}] [expr {$::resistor_x + 9.0}] \
+        [expr {$terminal_y + 0.5}]
+    erase labels
+    return $bounds
+}
 
-# Fill the 0.13 um of poly that the generator leaves out between the body and the far contact, or
-# that end is open.
-rect poly [expr {$supply_end - 0.25}] [expr {$terminal_y + 0.1}] [expr {$supply_end + 0.25}] [expr {$terminal_y + 0.24}]
-box [expr {$resistor_x - 9.0}] [expr {$terminal_y - 0.5}] [expr {$resistor_x + 9.0}] [expr {$terminal_y + 0.5}]
-erase labels
+proc filter_capacitor {name x y} {
+    box 0 0 0 0
+    magic::gencell sg13g2::cap_cmim $name w 26 l 20 doports 0
+    select cell $name
+    move to ${x}um ${y}um
+    select clear
+}
 
-# Magic's GDS leaves EXTBlock out, so it goes back over the resistor as a mask hint, 0.18 um
+set gate_resistor_box [filter_resistor filter_resistor $terminal_y]
+set dummy_resistor_box [filter_resistor dummy_filter_resistor $dummy_terminal_y]
+
+# Magic's GDS leaves EXTBlock out, so it goes back over each resistor as a mask hint, 0.18 um
 # outside the poly like the implant. The hint is read in internal units.
+set hints {}
+foreach bounds [list $gate_resistor_box $dummy_resistor_box] {
+    lassign $bounds x0 y0 x1 y1
+    lappend hints [expr {$x0 - 36}] [expr {$y0 - 36}] [expr {$x1 + 36}] [expr {$y1 + 36}]
+}
 units internal
-lassign $resistor_box x0 y0 x1 y1
-property MASKHINTS_EXTBLOCK "[expr {$x0 - 36}] [expr {$y0 - 36}] [expr {$x1 + 36}] [expr {$y1 + 36}]"
+property MASKHINTS_EXTBLOCK [join $hints]
 units microns
 
-# QUENCH_GATE from the west end of the resistor to the gates and down to the top plate
+# The capacitors stand 1.64 um apart on TopMetal1 (TM1.b), and a Metal5 strip joins their bottom plates.
+filter_capacitor filter_capacitor $capacitor_x $capacitor_y
+filter_capacitor dummy_filter_capacitor $capacitor_x $dummy_capacitor_y
+rect m5 $capacitor_x [expr {$capacitor_y + 21.0}] [expr {$capacitor_x + 27.2}] [expr {$dummy_capacitor_y + 0.2}]
+
+# QUENCH_GATE from the west end of its resistor to the gates and down to the top plate
 rect m2 [expr {$gate_end - 0.15}] -1.1 [expr {$gate_end + 0.15}] [expr {$gate_line_y + 0.15}]
 box [expr {$gate_end - 0.15}] 4.0 [expr {$gate_end + 0.15}] 4.3
 label QUENCH_GATE c m2
-
-box 0 0 0 0
-magic::gencell sg13g2::cap_cmim filter_capacitor w 26 l 20 doports 0
-select cell filter_capacitor
-move to ${capacitor_x}um ${capacitor_y}um
-select clear
 
 via15 $gate_end -0.9
 rect m5 [expr {$gate_end - 0.4}] -1.3 [expr {$gate_end + 0.4}] -0.5
 rect via5 [expr {$gate_end - 0.31}] -1.21 [expr {$gate_end + 0.31}] -0.59
 rect m6 [expr {$gate_end - 0.95}] -1.8 [expr {$gate_end + 0.95}] 2.0
 
-# AVDD from the east end of the resistor up to the supply port on Metal4
+# AVDD from the east ends of both resistors to the supply port on Metal4
 via14 $supply_end $terminal_y
-via14 $quench_x [expr {$ring_top - 0.7}]
-rect m4 [expr {$supply_end - 0.2}] $terminal_y [expr {$supply_end + 0.2}] [expr {$ring_top - 0.5}]
-rect m4 [expr {$quench_x - 0.2}] [expr {$ring_top - 0.9}] [expr {$supply_end + 0.2}] [expr {$ring_top - 0.5}]
+via14 $supply_end $dummy_terminal_y
+via14 $quench_x $avdd_line_y
+rect m4 [expr {$supply_end - 0.2}] $terminal_y [expr {$supply_end + 0.2}] $dummy_terminal_y
+rect m4 [expr {$quench_x - 0.2}] [expr {$avdd_line_y - 0.2}] [expr {$supply_end + 0.2}] [expr {$avdd_line_y + 0.2}]
 
-# TEST up to the bottom plate
+# TEST up to the bottom plates
 set test_y [expr {$quench_y(6) - 0.6}]
 via15 $source_x $test_y
 rect m5 [expr {$source_x - 0.2}] [expr {$test_y - 0.3}] [expr {$capacitor_x + 1.0}] [expr {$capacitor_y + 1.0}]
+
+# Dummy driver
+
+# VSS from the ring, DUMMY_SUPPLY from the pMOS ring, as at the inhibit pMOS
+rect m1 -0.08 [expr {$drive_y - 0.18}] [expr {$drive_n_x - 0.285}] [expr {$drive_y + 0.18}]
+rect m1 [expr {$drive_p_x + 0.45}] [expr {$drive_y - 0.15}] [expr {$drive_p_x + 0.85}] [expr {$drive_y + 0.15}]
+
+# DUMMY_GATE from both drains down to the dummy
+via1 [expr {$drive_n_x + 0.415}] $drive_y
+rect m2 [expr {$drive_n_x + 0.265}] [expr {$drive_y - 0.15}] [expr {$drive_p_x - 0.29}] [expr {$drive_y + 0.15}]
+rect via2 [expr {$dummy_line_x - 0.1}] [expr {$drive_y - 0.1}] [expr {$dummy_line_x + 0.1}] [expr {$drive_y + 0.1}]
+rect m3 [expr {$dummy_line_x - 0.15}] [expr {$dummy_gate_y - 0.15}] [expr {$dummy_line_x + 0.15}] \
+    [expr {$drive_y + 0.2}]
+rect m3 [expr {$dummy_line_x - 0.15}] [expr {$dummy_gate_y - 0.15}] $dummy_x [expr {$dummy_gate_y + 0.15}]
+box [expr {$dummy_line_x - 0.15}] 14.0 [expr {$dummy_line_x + 0.15}] 14.3
+label DUMMY_GATE c m3
+
+# RST_H from its line up to both gates, on the level of the pMOS's bottom gate via
+set drive_gate_y [expr {$drive_y - 0.97}]
+set drive_n_gate_y [expr {$drive_y - 0.25 - 0.14}]
+rect m1 [expr {$drive_n_x - 0.15}] [expr {$drive_n_gate_y - 0.3}] [expr {$drive_n_x + 0.15}] $drive_n_gate_y
+via1 $drive_n_x [expr {$drive_n_gate_y - 0.15}]
+rect m2 [expr {$drive_n_x - 0.15}] [expr {$drive_gate_y - 0.145}] [expr {$drive_n_x + 0.15}] \
+    [expr {$drive_n_gate_y - 0.15}]
+rect m2 [expr {$drive_n_x - 0.15}] [expr {$drive_gate_y - 0.145}] [expr {$dummy_rst_x + 0.15}] \
+    [expr {$drive_gate_y + 0.145}]
+rect m3 [expr {$dummy_rst_x - 0.15}] $rst_h_y [expr {$dummy_rst_x + 0.15}] [expr {$drive_gate_y + 0.15}]
+rect via2 [expr {$dummy_rst_x - 0.1}] [expr {$drive_gate_y - 0.1}] [expr {$dummy_rst_x + 0.1}] \
+    [expr {$drive_gate_y + 0.1}]
+
+# The unused top gate via of the pMOS gets a Metal2 stub for the minimum area.
+rect m2 [expr {$drive_p_x - 0.13}] [expr {$drive_y + 0.825}] [expr {$drive_p_x + 0.45}] [expr {$drive_y + 1.115}]
+
+# DUMMY_SUPPLY from the pMOS ring up to the west end of its resistor and the top plate
+via1 $supply_hub_x [expr {$drive_y + 0.6}]
+rect m2 [expr {$supply_hub_x - 0.15}] [expr {$drive_y + 0.45}] [expr {$supply_hub_x + 0.15}] $supply_hub_y
+via15 $supply_hub_x $supply_hub_y
+rect m5 [expr {$supply_hub_x - 0.4}] [expr {$supply_hub_y - 0.4}] [expr {$supply_hub_x + 0.4}] \
+    [expr {$supply_hub_y + 0.4}]
+rect via5 [expr {$supply_hub_x - 0.31}] [expr {$supply_hub_y - 0.31}] [expr {$supply_hub_x + 0.31}] \
+    [expr {$supply_hub_y + 0.31}]
+rect m6 [expr {$supply_hub_x - 0.95}] [expr {$supply_hub_y - 0.63}] [expr {$capacitor_x + 1.4}] \
+    [expr {$supply_hub_y + 1.3}]
+via13 $gate_end $dummy_terminal_y
+rect m3 $supply_hub_x [expr {$supply_hub_y - 0.15}] $gate_end [expr {$supply_hub_y + 0.15}]
+box [expr {$supply_hub_x + 2.0}] [expr {$supply_hub_y - 0.15}] [expr {$supply_hub_x + 2.3}] \
+    [expr {$supply_hub_y + 0.15}]
+label DUMMY_SUPPLY c m3
 
 # Ports
 
@@ -269,11 +358,10 @@ rect m5 [expr {$source_x - 0.2}] [expr {$test_y - 0.3}] [expr {$capacitor_x + 1.
 port_label ANODE 1 m2 -0.5 6.85 [expr {$bus_x + 0.1}] 7.15
 port_label TEST 2 m2 [expr {$source_x - 0.15}] [expr {$ring_bottom - 0.5}] [expr {$source_x + 0.15}] $quench_y(6)
 port_label RST_H 3 m3 $ring_right [expr {$rst_h_y - 0.15}] [expr {$ring_right + 0.5}] [expr {$rst_h_y + 0.15}]
-port_label RST_HB 4 m3 $ring_right [expr {$rst_hb_y - 0.15}] [expr {$ring_right + 0.5}] [expr {$rst_hb_y + 0.15}]
-port_label INH_HB 5 m2 $ring_right [expr {$inhibit_line_y - 0.15}] [expr {$ring_right + 0.5}] \
+port_label INH_HB 4 m2 $ring_right [expr {$inhibit_line_y - 0.15}] [expr {$ring_right + 0.5}] \
     [expr {$inhibit_line_y + 0.15}]
-port_label AVDD 6 m2 [expr {$quench_x - 0.15}] $inhibit_y [expr {$quench_x + 0.15}] [expr {$ring_top + 0.5}]
-port_label VSS 7 m1 8.8 [expr {$ring_bottom - 0.08}] 9.2 [expr {$ring_bottom + 0.08}]
+port_label AVDD 5 m2 [expr {$quench_x - 0.15}] $inhibit_y [expr {$quench_x + 0.15}] [expr {$ring_top + 0.5}]
+port_label VSS 6 m1 8.8 [expr {$ring_bottom - 0.08}] 9.2 [expr {$ring_bottom + 0.08}]
 
 gds write $::env(LAYOUT_GDS)
 quit -noprompt

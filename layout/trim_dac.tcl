@@ -351,7 +351,7 @@ foreach {y gate_side} {0.5 -1 12.5 1} {
 }
 
 # Clamp bias, one reference unit into a long diode
-set top_avdd_y 83.0
+set top_dvdd_y 83.15
 set top_clamp_y 84.0
 set clamp_bias_x 62.0
 set clamp_line_x 68.19
@@ -401,14 +401,12 @@ via 2 [expr {$clamp_x + $half_width - 0.46}] [expr {$y + 0.45}]
 strap [expr {$y + 0.45}] [expr {$clamp_x + $half_width - 0.46}] $left_vss
 via 2 $left_vss [expr {$y + 0.45}]
 
-set avdd_drop_x [expr {$clamp_x - 3.0}]
+# The clamp's drain rises on Metal2 to the DVDD port at the block's top edge.
+set dvdd_x [expr {$clamp_x - 3.0}]
 via 2 [expr {$clamp_x - 0.44}] [expr {$y + 0.45}]
-strap [expr {$y + 0.45}] $avdd_drop_x [expr {$clamp_x - 0.44}]
-via 2 $avdd_drop_x [expr {$y + 0.45}]
-rect m2 [expr {$avdd_drop_x - 0.15}] [expr {$y + 0.3}] [expr {$avdd_drop_x + 0.15}] [expr {$top_avdd_y + 0.15}]
-via 2 $avdd_drop_x $top_avdd_y
-strap $top_avdd_y $avdd_drop_x $avdd
-via 2 $avdd $top_avdd_y
+strap [expr {$y + 0.45}] $dvdd_x [expr {$clamp_x - 0.44}]
+via 2 $dvdd_x [expr {$y + 0.45}]
+rect m2 [expr {$dvdd_x - 0.15}] [expr {$y + 0.3}] [expr {$dvdd_x + 0.15}] $top_dvdd_y
 
 rect m2 [expr {$clamp_x - 0.15}] [expr {$y + 1.22}] [expr {$clamp_x + 0.15}] [expr {$top_clamp_y + 0.15}]
 via 2 $clamp_x $top_clamp_y
@@ -421,7 +419,7 @@ rect m2 [expr {$clamp_x - 0.13}] [expr {$y - 1.9}] [expr {$clamp_x + 0.13}] [exp
 set bias_bottom [expr {$low_y - 0.3}]
 rect m2 [expr {$vbn - 0.15}] $capacitor_bottom [expr {$vbn + 0.15}] $spine_top
 rect m2 [expr {$vss - 0.15}] $bias_bottom [expr {$vss + 0.15}] $spine_top
-rect m2 [expr {$avdd - 0.15}] [expr {[gap_y 5] - 2.0}] [expr {$avdd + 0.15}] [expr {$top_avdd_y + 0.15}]
+rect m2 [expr {$avdd - 0.15}] [expr {[gap_y 5] - 2.0}] [expr {$avdd + 0.15}] [expr {[gap_y 7] - 0.3}]
 rect m2 [expr {$vbp - 0.15}] $bias_bottom [expr {$vbp + 0.15}] [expr {[gap_y 7] + 1.37}]
 
 # Ports
@@ -439,6 +437,8 @@ foreach bit {4 3 2 1 0} {
     incr index
 }
 port_label AVDD $index m2 [expr {$avdd - 0.15}] [expr {$bias_top - 0.4}] [expr {$avdd + 0.15}] $bias_top
+incr index
+port_label DVDD $index m2 [expr {$dvdd_x - 0.15}] [expr {$top_dvdd_y - 0.4}] [expr {$dvdd_x + 0.15}] $top_dvdd_y
 incr index
 set x [dict get $left_spine VSS]
 port_label VSS $index m2 [expr {$x - 0.15}] [expr {$spine_top - 0.4}] [expr {$x + 0.15}] $spine_top

@@ -9,6 +9,7 @@ module sar_bench;
     localparam int SWEEP_STEP_UV = 250;
     localparam int SEARCH_GATES = 6;
     localparam int HOLD_GATES = 4;
+    localparam int IDLE_GATES = 4;
     localparam int SHOWN_FAILURES = 10;
     localparam logic [4:0] MIDSCALE = 5'b10000;
 
@@ -35,6 +36,7 @@ module sar_bench;
     int failures = 0;
     int gates = 0;
     int loads = 0;
+    int idle_count = 0;
     bit started = 1'b0;
     real last_fall = 0.0;
     real last_reset = 0.0;
@@ -110,11 +112,12 @@ module sar_bench;
             fail($sformatf("CODE or DONE moved to %b %b away from a falling CLK edge or RSTN", code, done));
 
     // One gate. The strobe delay steps through 0.5 to 3 ns, since OUT may settle anywhere in that window.
-    task automatic gate;
+    // A forced gate puts level on DECISION in place of the comparator's answer.
+    task automatic gate(input bit forced = 1'b0, input logic level = 1'b0);
         real strobe_delay;
         strobe_delay = 0.5 + 0.5 * (gates % 6);
         #(HALF_OFF) clk = 1'b1;
-        #(strobe_delay) decision = reads_high(code);
+        #(strobe_delay) decision = forced ? level : reads_high(code);
         #(CLK_HIGH - strobe_delay) clk = 1'b0;
         #(HALF_OFF);
         gates++;
@@ -166,6 +169,17 @@ module sar_bench;
         end
     endtask
 
+    // Gates with CAL and LOAD low, as the macro runs after trim. DECISION alternates, since the code must
+    // ignore it whatever the comparator reads.
+    task automatic idle(input logic [4:0] kept_code, input logic kept_done);
+        for (int index = 1; index <= IDLE_GATES; index++) begin
+            gate(1'b1, 1'((index + idle_count) % 2));
+            if (code !== kept_code || done !== kept_done)
+                fail($sformatf("gate %0d with CAL low moved the code from %b to %b and DONE from %b to %b",
+                               index, kept_code, code, kept_done, done));
+        end
+    endtask
+
     function automatic int sweep_start;
         return THRESHOLD_UV - trip_uv[0] - SWEEP_MARGIN_UV;
     endfunction
@@ -201,6 +215,9 @@ module sar_bench;
             load_other();
             cal = 1'b1;
             search(SEARCH_GATES + HOLD_GATES);
+            cal = 1'b0;
+            idle(code, 1'b1);
+            idle_count++;
             last_offset = offset_uv;
             sweep_count++;
         end
@@ -215,12 +232,13 @@ module sar_bench;
                 cal = 1'b1;
                 search(stop);
                 cal = 1'b0;
-                gate();
-                if (done !== 1'b0)
-                    fail($sformatf("DONE is %b after CAL fell at gate %0d of a search", done, stop));
+                idle(code, 1'b0);
                 offset_uv = picked_offset(stop + round + 2);
                 cal = 1'b1;
                 search(SEARCH_GATES + HOLD_GATES);
+                cal = 1'b0;
+                idle(code, 1'b1);
+                idle_count++;
                 aborted_count++;
             end
         end
@@ -243,10 +261,14 @@ module sar_bench;
                 rstn = 1'b1;
                 offset_uv = picked_offset(stop + round + 1);
                 search(SEARCH_GATES + HOLD_GATES);
+                cal = 1'b0;
+                idle(code, 1'b1);
+                idle_count++;
                 reset_count++;
             end
         end
         $display("reset: %0d searches after RSTN", reset_count);
+        $display("idle: %0d searches, each followed by %0d gates with CAL and LOAD low", idle_count, IDLE_GATES);
 
         if (failures > SHOWN_FAILURES)
             $display("%0d more failures not shown", failures - SHOWN_FAILURES);

@@ -1,6 +1,7 @@
 `timescale 1ns / 10ps
 
-// Reset test of the trim search: RSTN alone must give known outputs while every other input is unknown
+// Reset test of the trim search: RSTN alone must give known outputs while every other input is unknown,
+// and the outputs must stay known once RSTN is released with known inputs
 module sar_reset;
 
     logic clk;
@@ -64,8 +65,24 @@ module sar_reset;
         code_in = 5'bxxxxx;
         decision = 1'bx;
         #5 sample();
-
         $display("after reset, %0d samples: code %b, done %b", samples, code, done);
+
+        // Release with CAL high. A step register left out of the reset shows only in the gate netlist, because
+        // the RTL's if on an unknown step takes its else branch and leaves the outputs known.
+        clk = 1'b1;
+        cal = 1'b1;
+        load = 1'b0;
+        code_in = 5'b01101;
+        decision = 1'b0;
+        #5 rstn = 1'b1;
+        for (int cycle = 0; cycle < 8; cycle++) begin
+            #5 clk = 1'b0;
+            #5 sample();
+            decision = ~decision;
+            clk = 1'b1;
+        end
+
+        $display("after release, 8 cycles with CAL high: code %b, done %b", code, done);
         $display("unknown_outputs = %0d", $countones(unknown));
         $finish(0);
     end

@@ -7,16 +7,16 @@
 
 * control inputs to AVDD
 * INH goes through an inverter so that INH_H comes from OUT_HB, which is high while DVDD is absent.
-* The inverter drives about 60 fF of level_up input, and inv_4 keeps the inhibit's release early in the gate.
+* The inverter drives about 45 fF of level_up input, and inv_4 keeps the inhibit's release early in the gate.
 xinh_invert INH_B INH DVDD VSS sg13g2_inv_4
-xshift_inh INH_B INH_HB INH_H DVDD AVDD VSS level_up
-xshift_rst RST RST_H RST_HB DVDD AVDD VSS level_up
-xshift_clk CLK CLK_H CLK_HB DVDD AVDD VSS level_up
+xshift_inh INH_B INH_HB INH_H DVDD AVDD VSS VBP level_up
+xshift_rst RST RST_H RST_HB DVDD AVDD VSS VBP level_up
+xshift_clk CLK CLK_H CLK_HB DVDD AVDD VSS VBP level_up
 
 * analog core
-xquench ANODE TEST RST_H RST_HB INH_HB AVDD VSS quench
+xquench ANODE TEST RST_H INH_HB AVDD VSS quench
 xcomparator ANODE VREF TEST DA DB OUTP OUTN CLK_H CLK_HB INH_H VBP AVDD VSS comparator
-xdac DA DB VBP CODE4 CODE3 CODE2 CODE1 CODE0 AVDD VSS trim_dac
+xdac DA DB VBP CODE4 CODE3 CODE2 CODE1 CODE0 AVDD DVDD VSS trim_dac
 
 * AVDD decoupling, 10 pF in series with 10 ohm
 xdecouple_avdd AVDD decouple_avdd cap_cmim w=81.6e-6 l=81.6e-6 m=1

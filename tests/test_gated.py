@@ -153,6 +153,40 @@ def test_trip_just_beyond_the_window(true_level):
     assert found == pytest.approx(true_level, abs=0.0005 + 1e-9)
 
 
+@pytest.mark.parametrize("true_level", [0.2537, 0.2441])
+def test_bracket_first_tests_the_trips_side_then_bisects(true_level):
+    decide, levels = counted(threshold_at(true_level))
+    found = gated.find_trip(decide, 0.25, resolution=0.0005, bracket_first=True)
+    assert found == pytest.approx(true_level, abs=0.00025 + 1e-9)
+    assert levels[0] == pytest.approx(0.25)
+    assert levels[1] == pytest.approx(0.258 if true_level > 0.25 else 0.242)
+    assert len(levels) == 6
+
+
+@pytest.mark.parametrize("true_level", [0.1437, 0.3791])
+def test_far_trip_in_few_gates_to_a_share_of_its_distance(true_level):
+    decide, levels = counted(threshold_at(true_level))
+    found = gated.find_trip(decide, 0.25, resolution=0.0005, relative=0.05, bracket_first=True)
+    distance = abs(true_level - 0.25)
+    assert abs(found - true_level) <= 0.05 * distance / 2 + 1e-9
+    assert len(levels) <= 12
+    exact, exact_levels = counted(threshold_at(true_level))
+    assert gated.find_trip(exact, 0.25, resolution=0.0005) == pytest.approx(true_level, abs=0.00025 + 1e-9)
+    assert len(exact_levels) >= len(levels) + 5
+
+
+def test_relative_resolution_keeps_the_fine_one_near_the_centre():
+    found = gated.find_trip(threshold_at(0.2563), 0.25, resolution=0.0005, relative=0.05, bracket_first=True)
+    assert found == pytest.approx(0.2563, abs=0.00025 + 1e-9)
+
+
+def test_bracket_first_fails_without_a_crossing():
+    with pytest.raises(BenchError):
+        gated.find_trip(lambda value: 0, 0.25, bracket_first=True, relative=0.05)
+    with pytest.raises(BenchError):
+        gated.find_trip(lambda value: int(value < 0.25), 0.25, bracket_first=True)
+
+
 def test_bit_that_is_no_bit_fails():
     search = gated.TripSearch(0.25)
     with pytest.raises(BenchError):
@@ -538,6 +572,29 @@ def test_out_starts_low_in_every_deck():
         text = gated.deck(sequence(load_code=5, dvdd=1.08), Path("h.spice"), Path("n.spice"), "t", logic=logic)
         assert ".ic v(xboard.xdut.xshift_out.q)=0 v(xboard.xdut.xshift_out.q_b)=1.08" in text
         assert text.index(".ic ") < text.index(".tran ")
+
+
+# OUT's load
+
+def board_line(text):
+    return next(line for line in text.splitlines() if "isalt_board" in line)
+
+
+def test_out_load_stays_the_boards_unless_set():
+    line = board_line(gated.deck(sequence(), "h", "n", "t"))
+    assert line.endswith(" cathode_bias=19.44")
+    assert "out_load" not in gated.deck(sequence(), "h", "n", "t")
+
+
+@pytest.mark.parametrize("load, text", [(100.0, " out_load=100f"), (200, " out_load=200f"), (20.5, " out_load=20.5f")])
+def test_out_load_goes_on_the_board_in_femtofarads(load, text):
+    assert board_line(gated.deck(sequence(out_load=load), "h", "n", "t")).endswith(" cathode_bias=19.44" + text)
+
+
+@pytest.mark.parametrize("load", [0.0, -20.0, float("nan")])
+def test_out_load_must_be_positive(load):
+    with pytest.raises(BenchError):
+        gated.deck(sequence(out_load=load), "h", "n", "t")
 
 
 

@@ -147,15 +147,48 @@ def test_parse_figures_reads_only_whole_lines():
         bench.parse_figures(text, ("sink_a",))
 
 
-def test_self_consistent_level_meets_a_line_in_one_secant_step():
-    def model_at(level):
-        return 0.330 - 0.5 * (level - 0.320)
-    history = [(0.290, model_at(0.290))]
-    history.append((bench.self_consistent_level(history), model_at(history[-1][1])))
-    assert history[-1][0] == pytest.approx(model_at(0.290))
-    level = bench.self_consistent_level(history)
-    assert model_at(level) == pytest.approx(level)
-    assert level == pytest.approx(0.320 + 0.010 / 1.5)
+class FakeBlocks:
+    """Block runs whose sink currents follow the level of the run, as a deciding latch's would."""
+
+    def __init__(self):
+        self.levels = []
+
+    def pair(self, avdd, dvdd, cathode):
+        return {"pair_gm": 250e-6, "tail_current": 100e-6, "stepped_tail_current": 103e-6}
+
+    def strobe(self, levels, avdd, dvdd, cathode):
+        self.levels.append(dict(levels))
+        unit = 0.625e-6
+        return {code: model.Strobe(code * unit + (level - 0.25) * 1e-4, 15.5 * unit, 0.0, 0.0)
+                for code, level in levels}
+
+
+def test_block_runs_sit_at_the_design_point_in_one_pass():
+    blocks = FakeBlocks()
+    parameters, slope = bench.block_parameters(blocks, (0, 15, 31), 3.3, 1.2)
+    assert len(blocks.levels) == 1
+    for code in (0, 15, 31):
+        assert blocks.levels[0][code] == pytest.approx(model.trip_point(code, model.DESIGN))
+    assert parameters.at(0).sink_a == pytest.approx((model.trip_point(0, model.DESIGN) - 0.25) * 1e-4)
+    assert slope == pytest.approx(0.03 / 0.3)
+    slope_down = bench.block_parameters(FakeBlocks(), (15,), 3.6, 1.32)[1]
+    assert slope_down == pytest.approx(0.03 / -0.3)
+
+
+def test_strobe_decks_short_the_latch_and_pair_decks_do_not(tmp_path, monkeypatch):
+    decks = {}
+
+    def fake_run(folder, stem, text):
+        decks[stem] = text
+        return ""
+    monkeypatch.setattr(bench, "run_deck", fake_run)
+    monkeypatch.setattr(bench, "write_spiceinit", lambda folder: None)
+    blocks = bench.BlockRuns(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice")
+    blocks.run("pair", ["op"], 3.3, 1.2, 17.94)
+    blocks.run("strobe", ["op"], 3.3, 1.2, 17.94, bench.LATCH_SHORT)
+    assert ".param latch_short = 1000000000000.0" in decks["block01_pair"]
+    assert ".param latch_short = 1.0" in decks["block02_strobe"]
+    assert "rlatch_short outp outn {latch_short}" in decks["block02_strobe"]
 
 
 def test_code_bits_and_bad_codes():

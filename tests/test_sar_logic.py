@@ -1,3 +1,4 @@
+import subprocess
 import sys
 from pathlib import Path
 
@@ -60,7 +61,7 @@ def test_table_file_has_code_0_on_its_first_line(tmp_path):
 # summary lines
 
 def test_summary_of_a_clean_run():
-    assert sar_logic.summary((CASES / "sar_bench.log").read_text(), "failures") == 0
+    assert sar_logic.summary((CASES / "sar_bench_clean.log").read_text(), "failures") == 0
 
 
 def test_summary_of_a_failing_run():
@@ -90,7 +91,7 @@ def test_missing_or_garbled_summary_fails(text):
 # coverage of the bench
 
 def clean_output():
-    return (CASES / "sar_bench.log").read_text()
+    return (CASES / "sar_bench_clean.log").read_text()
 
 
 def test_coverage_of_a_clean_run():
@@ -106,12 +107,26 @@ def test_coverage_of_a_clean_run():
     ("reset: 30", "reset: 6"),
     ("reset: 30 searches after RSTN\n", ""),
     ("sweep: 351", "sweep 351"),
+    ("idle: 396 searches", "idle: 350 searches"),
+    ("followed by 4 gates", "followed by 1 gates"),
+    ("idle: 396 searches, each followed by 4 gates", "idle: 4 searches, each followed by 396 gates"),
+    ("idle: 396 searches, each followed by 4 gates with CAL and LOAD low\n", ""),
+    ("idle: 396", "idle: x"),
+    ("idle: 396 searches, each", "idle: 396 searches each"),
+    ("reset: 30 searches after RSTN\n", "reset: 30 searches after RSTN\n"
+                                        "idle: 396 searches, each followed by 4 gates with CAL and LOAD low\n"),
 ])
 def test_short_or_garbled_coverage_fails(old, new):
     text = clean_output()
     assert old in text
     with pytest.raises(BenchError):
         sar_logic.check_coverage(text.replace(old, new), PLAN_TABLE)
+
+
+def test_coverage_with_the_fewest_idle_gates():
+    text = clean_output().replace("idle: 396 searches, each followed by 4 gates",
+                                  "idle: 351 searches, each followed by 2 gates")
+    sar_logic.check_coverage(text, PLAN_TABLE)
 
 
 # the bench itself in Icarus
@@ -129,6 +144,41 @@ def test_bench_passes_on_the_rtl(tmp_path, monkeypatch, capsys):
     assert "failures = 0" in capsys.readouterr().out.splitlines()
 
 
+# edits of the branch with CAL low, each of which the bench must see in the gates after a search
+CAL_LOW_BRANCH = """        end else if (!cal) begin
+            step <= READY;
+        end"""
+
+CAL_LOW_EDITS = {
+    "code cleared": """        end else if (!cal) begin
+            code <= MIDSCALE;
+            step <= READY;
+        end""",
+    "DONE dropped": """        end else if (!cal) begin
+            step <= READY;
+            done <= 1'b0;
+        end""",
+    "code moved by DECISION": """        end else if (!cal) begin
+            if (decision)
+                code <= code - 5'd1;
+            step <= READY;
+        end""",
+}
+
+
+@pytest.mark.parametrize("edit", CAL_LOW_EDITS)
+def test_bench_counts_an_output_moved_with_cal_low(tmp_path, edit):
+    rtl = (ROOT / "rtl" / "trim_sar.sv").read_text()
+    assert rtl.count(CAL_LOW_BRANCH) == 1
+    (tmp_path / "trim_sar.sv").write_text(rtl.replace(CAL_LOW_BRANCH, CAL_LOW_EDITS[edit]))
+    table = tmp_path / "table.txt"
+    sar_logic.write_table(table, PLAN_TABLE)
+    sources = [ROOT / "logic" / "sar_bench.sv", tmp_path / "trim_sar.sv"]
+    output = sar_logic.compile_and_run(tmp_path, "sar_bench", sources, "sar_bench", arguments=[f"+table={table}"])
+    assert sar_logic.summary(output, "failures") > 100
+    assert "with CAL low moved the code" in output
+
+
 def test_reset_test_counts_an_output_left_unreset(tmp_path):
     rtl = (ROOT / "rtl" / "trim_sar.sv").read_text()
     unreset = rtl.replace("done <= 1'b0;", "", 1)
@@ -143,3 +193,23 @@ def test_run_without_a_folder_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert sar_logic.main(["bench"]) == 1
     assert sar_logic.main(["gates"]) == 2
+
+
+def test_reset_test_counts_a_step_left_unreset_in_the_gate_netlist(tmp_path):
+    rtl = (ROOT / "rtl" / "trim_sar.sv").read_text()
+    unreset = rtl.replace("            step <= READY;\n            done <= 1'b0;\n        end else if (load)",
+                          "            done <= 1'b0;\n        end else if (load)", 1)
+    assert unreset != rtl
+    (tmp_path / "rtl").mkdir()
+    (tmp_path / "logic").mkdir()
+    (tmp_path / "rtl" / "trim_sar.sv").write_text(unreset)
+    (tmp_path / "logic" / "synth.tcl").write_text((ROOT / "logic" / "synth.tcl").read_text())
+    subprocess.run(["make", "-s", "-f", ROOT / "Makefile", "build/logic/trim_sar.v"], cwd=tmp_path,
+                   capture_output=True, check=True)
+    test = ROOT / "logic" / "sar_reset.sv"
+    rtl_output = sar_logic.compile_and_run(tmp_path, "rtl", [test, tmp_path / "rtl" / "trim_sar.sv"], "sar_reset")
+    gate_output = sar_logic.compile_and_run(
+        tmp_path, "gate", [test, tmp_path / "build" / "logic" / "trim_sar.v", *sar_logic.cell_models()],
+        "sar_reset", ["-gno-specify"])
+    assert sar_logic.summary(rtl_output, "unknown_outputs") == 0
+    assert sar_logic.summary(gate_output, "unknown_outputs") == 6

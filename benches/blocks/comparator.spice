@@ -13,10 +13,11 @@ Isalt comparator block testbench
 * supplies
 Vavdd avdd 0 {vdd}
 Vsense avdd avdd_dut 0
+Vdvdd dvdd 0 {dvdd}
 
 * DAC and bias branch as in the macro, mid-scale code 10000
 * The splits carry the DAC's share of each drain node, so that the comparator's own capacitance is read apart.
-Xdac da_dac db_dac vbp code4 code3 code2 code1 code0 avdd 0 trim_dac
+Xdac da_dac db_dac vbp code4 code3 code2 code1 code0 avdd dvdd 0 trim_dac
 Vsplit_da da da_dac 0
 Vsplit_db db db_dac 0
 Vcode4 code4 0 {dvdd}

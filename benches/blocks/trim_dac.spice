@@ -6,8 +6,9 @@
 * supplies, AVDD ramped from zero to show the bias starting by itself
 VAVDD avdd 0 pwl(0 0 200n {vdd} 9u {vdd} 9.1u {vdd + avdd_step})
 VIDD avdd avdd_dut 0
+VDVDD dvdd 0 {dvdd}
 
-XDUT da db vbp code4 code3 code2 code1 code0 avdd_dut 0 trim_dac
+XDUT da db vbp code4 code3 code2 code1 code0 avdd_dut dvdd 0 trim_dac
 
 * comparator tail as the VBP load
 XTAIL tail vbp avdd avdd sg13_hv_pmos w=2u l=2u ng=1 m=100
