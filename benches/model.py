@@ -302,6 +302,9 @@ def temperature_record(setting):
         return block_parameters(blocks, codes, setting["avdd"], setting["dvdd"])[0]
 
     tables = {temperature: tables_at(temperature, model.CODES) for temperature in (TRIM_TEMPERATURE,) + ENDS}
+    drifts = [model.correction_drift(code, tables[TRIM_TEMPERATURE], tables[temperature])
+              for code in model.CODES for temperature in ENDS]
+    report("correction_drift_mv", worst_shift(0.0, drifts) * 1e3)
     model_code = model.search(lambda code: model.trip_point(code, tables[TRIM_TEMPERATURE]))
     report("model_code", model_code)
     report("transistor_code", transistor_code)

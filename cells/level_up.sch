@@ -18,13 +18,13 @@ C {lab_pin.sym} 80 -350 0 0 {name=l2 lab=IN}
 C {lab_pin.sym} 120 -320 0 1 {name=l3 lab=in_b}
 C {lab_pin.sym} 120 -350 0 1 {name=l4 lab=DVDD}
 T {drives the 32 um gate of Mdown_b} 40 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 -200 0 0 {name=Minput_n l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 -200 0 0 {name=Minput_n l=0.13u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 -230 0 1 {name=l5 lab=in_b}
 C {lab_pin.sym} 80 -200 0 0 {name=l6 lab=IN}
 C {lab_pin.sym} 120 -170 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 120 -200 0 1 {name=l8 lab=VSS}
 T {first step of the rising edge} 40 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -350 0 0 {name=Mdrive_p l=0.13u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -350 0 0 {name=Mdrive_p l=0.13u w=24u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -380 0 1 {name=l9 lab=DVDD}
 C {lab_pin.sym} 280 -350 0 0 {name=l10 lab=in_b}
 C {lab_pin.sym} 320 -320 0 1 {name=l11 lab=drive_a}
@@ -94,13 +94,13 @@ C {lab_pin.sym} 1020 250 0 1 {name=l50 lab=AVDD}
 T {W/L a 30th of a VBP unit} 940 300 0 0 0.2 0.2 {}
 T {No DVDD-level gate can turn an AVDD pMOS off, so the por pull-up also flows whenever DVDD is\npresent. Mbias copies trim_dac's VBP reference to keep that current at a few tens of nA at every corner,\nwhere a long pMOS with its gate at VSS is far too strong and an off pMOS far too weak.} 0 350 0 0 0.2 0.2 {}
 T {Output inverters, 30 fF each} 0 500 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 600 0 0 {name=Mout_h_p l=0.4u w=1.8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 600 0 0 {name=Mout_h_p l=0.4u w=3.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 570 0 1 {name=l51 lab=AVDD}
 C {lab_pin.sym} 80 600 0 0 {name=l52 lab=a}
 C {lab_pin.sym} 120 630 0 1 {name=l53 lab=OUT_H}
 C {lab_pin.sym} 120 600 0 1 {name=l54 lab=AVDD}
 T {small load on a} 40 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 750 0 0 {name=Mout_h_n l=0.45u w=2.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 750 0 0 {name=Mout_h_n l=0.45u w=3.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 720 0 1 {name=l55 lab=OUT_H}
 C {lab_pin.sym} 80 750 0 0 {name=l56 lab=a}
 C {lab_pin.sym} 120 780 0 1 {name=l57 lab=VSS}

@@ -92,27 +92,27 @@ set bias_pitch 10.38
 # latch takes the east side: the two pull-downs side by side, then the small nMOS, then the AVDD pMOS,
 # with the a side over Mdown_a and the b side over Mdown_b to keep the two latch nodes short.
 set input_n_x 1.5
-set input_n_y 2.1
+set input_n_y 2.6
 set drive_n_x 3.9
 set drive_n_y 1.85
 set input_p_x 2.9
-set input_p_y 5.75
+set input_p_y 6.75
 set drive_p_x 2.9
-set drive_p_y 9.5
+set drive_p_y 11.0
 
 set down_a_x 11.3
 set down_b_x 18.9
 set down_y 3.14
 
 set small_bottom 6.99
-set out_h_n_x 10.4
+set out_h_n_x 10.815
 set keep_x 13.2
 set por_x 16.0
 set out_hb_n_x 19.4
 set clear_x 21.8
 
 set pmos_bottom 11.0
-set out_h_p_x 10.4
+set out_h_p_x 10.79
 set up_a_x 13.8
 set up_b_x 15.4
 set out_hb_p_x 19.4
@@ -124,22 +124,22 @@ set b_x 17.24
 
 # Devices
 
-device Minput_n sg13_lv_nmos $input_n_x $input_n_y w 2 l 0.13 nf 4
+device Minput_n sg13_lv_nmos $input_n_x $input_n_y w 3 l 0.13 nf 4
 device Mdrive_n sg13_lv_nmos $drive_n_x $drive_n_y w 1.5 l 0.13 nf 1
 device Minput_p sg13_lv_pmos $input_p_x $input_p_y w 2.5 l 0.13 nf 8 topc 0 botc 1
-device Mdrive_p sg13_lv_pmos $drive_p_x $drive_p_y w 2 l 0.13 nf 8
+device Mdrive_p sg13_lv_pmos $drive_p_x $drive_p_y w 3 l 0.13 nf 8
 
 # Mdown_b has its gate contacts below, so that in_b and drive_a arrive from opposite sides.
 device Mdown_a sg13_hv_nmos $down_a_x $down_y w 4 l 0.45 nf 8
 device Mdown_b sg13_hv_nmos $down_b_x $down_y w 4 l 0.45 nf 8 topc 0 botc 1
 
-device Mout_h_n sg13_hv_nmos $out_h_n_x [expr {$small_bottom + 1.25}] w 2.5 l 0.45 nf 1
+device Mout_h_n sg13_hv_nmos $out_h_n_x [expr {$small_bottom + 0.875}] w 1.75 l 0.45 nf 2
 device Mkeep_b sg13_hv_nmos $keep_x [expr {$small_bottom + 0.15}] w 0.3 l 0.45 nf 1
 device Mpor sg13_hv_nmos $por_x [expr {$small_bottom + 1.0}] w 2 l 0.45 nf 1
 device Mout_hb_n sg13_hv_nmos $out_hb_n_x [expr {$small_bottom + 1.25}] w 2.5 l 0.45 nf 2
 device Mclear_dvdd sg13_hv_nmos $clear_x [expr {$small_bottom + 0.15}] w 0.3 l 0.45 nf 1
 
-device Mout_h_p sg13_hv_pmos $out_h_p_x [expr {$pmos_bottom + 0.9}] w 1.8 l 0.4 nf 1 topc 0 botc 1
+device Mout_h_p sg13_hv_pmos $out_h_p_x [expr {$pmos_bottom + 0.9}] w 1.8 l 0.4 nf 2 topc 0 botc 1
 device Mup_a sg13_hv_pmos $up_a_x [expr {$pmos_bottom + 1.3}] w 2.6 l 0.4 nf 1 topc 0 botc 1
 device Mup_b sg13_hv_pmos $up_b_x [expr {$pmos_bottom + 1.2}] w 2.4 l 0.4 nf 1 topc 0 botc 1
 device Mout_hb_p sg13_hv_pmos $out_hb_p_x [expr {$pmos_bottom + 0.9}] w 1.8 l 0.4 nf 1 topc 0 botc 1
@@ -147,13 +147,13 @@ device Mbias sg13_hv_pmos $bias_x $bias_y w 0.3 l 10 nf 1
 
 # Wells and ties
 
-rect nwell 0.2 3.95 5.6 11.2
+rect nwell 0.2 4.95 5.6 13.2
 rect nwell 7.5 10.3 22.95 16.0
 
 tie psd psc 0.2 0.1 5.4 0.5
 tie hvpsd hvpsc 7.7 0.1 22.9 0.54
 tie hvpsd hvpsc 7.7 5.95 22.9 6.39
-tie nsd nsc 0.6 7.45 5.15 7.85
+tie nsd nsc 0.6 8.45 5.15 8.85
 tie hvnsd hvnsc 8.2 14.1 22.3 14.54
 
 # VSS
@@ -171,7 +171,7 @@ foreach k {0 2 4 6 8} {
     set x [strip $down_b_x 8 $n_pitch $k]
     rect m1 [expr {$x - 0.13}] 5.0 [expr {$x + 0.13}] 6.1
 }
-foreach {x nf k} [list $out_h_n_x 1 0 $keep_x 1 0 $por_x 1 0 $out_hb_n_x 2 0 $out_hb_n_x 2 2 $clear_x 1 1] {
+foreach {x nf k} [list $out_h_n_x 2 0 $out_h_n_x 2 2 $keep_x 1 0 $por_x 1 0 $out_hb_n_x 2 0 $out_hb_n_x 2 2 $clear_x 1 1] {
     set x [strip $x $nf $n_pitch $k]
     rect m1 [expr {$x - 0.13}] 6.15 [expr {$x + 0.13}] 7.1
 }
@@ -180,38 +180,39 @@ foreach {x nf k} [list $out_h_n_x 1 0 $keep_x 1 0 $por_x 1 0 $out_hb_n_x 2 0 $ou
 
 foreach k {0 2 4 6 8} {
     set x [strip $input_p_x 8 $lv_pitch $k]
-    rect m1 [expr {$x - 0.13}] 6.9 [expr {$x + 0.13}] 7.6
-    rect m1 [expr {$x - 0.13}] 7.7 [expr {$x + 0.13}] 8.6
+    rect m1 [expr {$x - 0.13}] 7.9 [expr {$x + 0.13}] 8.6
+    rect m1 [expr {$x - 0.13}] 8.7 [expr {$x + 0.13}] 9.6
 }
 
 # The gate of Mclear_dvdd takes DVDD over Metal4, above all other wiring.
-stack 0.9 7.65 4
+stack 0.9 8.65 4
 stack $clear_x 7.6 4
+rect m4 0.7 7.45 1.1 8.85
 rect m4 0.7 7.45 [expr {$clear_x + 0.2}] 7.85
 
 # IN
 
-rect m1 0.1 3.24 0.6 3.40
-rect m1 0.1 4.20 0.9 4.36
-rect m1 0.1 3.24 0.35 4.36
+rect m1 0.1 4.24 0.6 4.40
+rect m1 0.1 5.20 0.9 5.36
+rect m1 0.1 4.24 0.35 5.36
 
 # in_b
 
 foreach k {1 3} {
-    via1 [strip $input_n_x 4 $lv_pitch $k] 2.5
+    via1 [strip $input_n_x 4 $lv_pitch $k] 2.6
 }
-rect m2 0.84 2.35 2.16 2.65
+rect m2 0.84 2.45 2.16 2.75
 foreach k {1 3 5 7} {
-    via1 [strip $input_p_x 8 $lv_pitch $k] 5.0
+    via1 [strip $input_p_x 8 $lv_pitch $k] 6.0
 }
-rect m2 1.22 4.85 5.6 5.15
-rect m2 1.86 2.35 2.16 5.15
+rect m2 1.22 5.85 5.6 6.15
+rect m2 1.86 2.45 2.16 6.15
 rect m1 3.75 2.74 4.05 3.05
 via1 3.9 2.9
-rect m2 3.75 2.75 4.05 5.15
-rect m2 5.3 0.77 5.6 10.95
-via1 5.45 10.8
-rect m1 4.9 10.64 5.6 10.80
+rect m2 3.75 2.75 4.05 6.15
+rect m2 5.3 0.77 5.6 12.95
+via1 5.45 12.8
+rect m1 4.9 12.64 5.6 12.80
 
 # in_b reaches the gates of Mdown_b along the bottom, between the two pull-downs.
 set in_b_x [expr {($down_a_x + $down_b_x) / 2.0}]
@@ -222,14 +223,14 @@ rect m1 $in_b_x 0.84 [strip $down_b_x 8 $n_pitch 0] 1.0
 # drive_a
 
 foreach k {1 3 5 7} {
-    via1 [strip $drive_p_x 8 $lv_pitch $k] 9.5
+    via1 [strip $drive_p_x 8 $lv_pitch $k] 11.0
 }
-rect m2 1.22 9.35 4.58 9.65
-via2 4.43 9.5
+rect m2 1.22 10.85 4.58 11.15
+via2 4.43 11.0
 via1 4.155 1.9
 via2 4.43 1.9
 rect m2 4.005 1.75 4.58 2.05
-rect m3 4.28 1.75 4.58 9.65
+rect m3 4.28 1.75 4.58 11.15
 rect m3 4.28 5.21 7.55 5.51
 via12 7.4 5.36
 rect m1 7.25 5.28 [strip $down_a_x 8 $n_pitch 0] 5.44
@@ -254,12 +255,12 @@ rect m2 $a_x 7.55 $keep_x 7.85
 via2 $a_x 7.7
 
 # output inverter gates, a to Mup_b and b to Mup_a
-rect m1 [expr {$out_h_n_x - 0.1}] 9.63 [expr {$out_h_n_x + 0.1}] 10.86
-rect m1 9.9 9.63 [expr {$out_h_n_x + 0.1}] 10.2
-via1 10.05 10.05
+set out_h_gate [strip $out_h_n_x 2 $n_pitch 0.5]
+rect m1 [expr {$out_h_gate - 0.1}] 8.88 [expr {$out_h_gate + 0.1}] 10.86
+via1 $out_h_gate 10.05
 rect m1 [expr {$up_b_x - 0.1}] 9.9 [expr {$up_b_x + 0.1}] 10.86
 via1 $up_b_x 10.05
-rect m2 10.05 9.9 $up_b_x 10.2
+rect m2 $out_h_gate 9.9 $up_b_x 10.2
 via2 $a_x 10.05
 rect m1 [expr {$out_hb_n_x - 0.1}] 9.63 [expr {$out_hb_n_x + 0.1}] 10.86
 via1 $out_hb_n_x 10.65
@@ -290,9 +291,9 @@ via2 $b_x 11.95
 
 # outputs, up to the north edge
 set top 16.2
-via12 [strip $out_h_n_x 1 $n_pitch 1] 8.5
-via12 [strip $out_h_p_x 1 $p_pitch 1] 11.5
-rect m3 10.6 8.3 11.0 $top
+via12 [strip $out_h_n_x 2 $n_pitch 1] 8.4
+via12 [strip $out_h_p_x 2 $p_pitch 1] 11.5
+rect m3 10.6 8.2 11.0 $top
 via12 [strip $out_hb_n_x 2 $n_pitch 1] 8.5
 via12 [strip $out_hb_p_x 1 $p_pitch 1] 12.5
 rect m3 19.2 8.3 19.6 $top
@@ -316,8 +317,8 @@ rect m2 20.45 11.8 21.3 12.2
 stack 21.1 12.0 5
 
 # AVDD
-foreach {x k w} [list $out_h_p_x 0 1.8 $up_a_x 1 2.6 $up_b_x 0 2.4 $out_hb_p_x 0 1.8] {
-    set x [strip $x 1 $p_pitch $k]
+foreach {x nf k w} [list $out_h_p_x 2 0 1.8 $out_h_p_x 2 2 1.8 $up_a_x 1 1 2.6 $up_b_x 1 0 2.4 $out_hb_p_x 1 0 1.8] {
+    set x [strip $x $nf $p_pitch $k]
     rect m1 [expr {$x - 0.13}] [expr {$pmos_bottom + $w - 0.2}] [expr {$x + 0.13}] 14.2
 }
 set bias_source [strip $bias_x 1 $bias_pitch 0]
@@ -345,7 +346,7 @@ rect m6 14.6 6.4 22.8 15.2
 
 # Ports
 
-port_label IN 1 m1 0.1 3.6 0.35 4.0
+port_label IN 1 m1 0.1 4.6 0.35 5.0
 port_label OUT_H 2 m3 10.6 15.7 11.0 $top
 port_label OUT_HB 3 m3 19.2 15.7 19.6 $top
 port_label DVDD 4 m4 0.7 7.45 1.1 7.85

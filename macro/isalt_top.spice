@@ -7,7 +7,7 @@
 
 * control inputs to AVDD
 * INH goes through an inverter so that INH_H comes from OUT_HB, which is high while DVDD is absent.
-* The inverter drives about 45 fF of level_up input, and inv_4 keeps the inhibit's release early in the gate.
+* The inverter drives about 50 fF of level_up input, and inv_4 keeps the inhibit's release early in the gate.
 xinh_invert INH_B INH DVDD VSS sg13g2_inv_4
 xshift_inh INH_B INH_HB INH_H DVDD AVDD VSS VBP level_up
 xshift_rst RST RST_H RST_HB DVDD AVDD VSS VBP level_up

@@ -138,6 +138,16 @@ def residual(found_code, p, offset=0.0):
     return trip_point(found_code, p, offset) - THRESHOLD
 
 
+def correction_drift(code, trimmed, other):
+    """How far the correction of a code against mid-scale moves from the trim temperature to another.
+
+    A part trimmed to code c carries trip(c) - trip(MIDSCALE) of correction, and the steps that make it
+    drift with temperature, so its residual moves by the change of that difference.
+    """
+    correction = trip_point(code, trimmed) - trip_point(MIDSCALE, trimmed)
+    return trip_point(code, other) - trip_point(MIDSCALE, other) - correction
+
+
 # random offset
 
 @dataclasses.dataclass(frozen=True)

@@ -100,6 +100,20 @@ def test_search_saturates_at_both_ends():
 
 # random offset
 
+def test_correction_drift_follows_the_step_and_keeps_its_sign():
+    warm = model.design_parameters(unit=0.625e-6)
+    cold = model.design_parameters(unit=0.7e-6)
+    assert model.correction_drift(model.MIDSCALE, warm, cold) == pytest.approx(0.0, abs=1e-12)
+    high = model.correction_drift(31, warm, cold)
+    low = model.correction_drift(0, warm, cold)
+    # larger steps lower the trip at code 31 further and raise it at code 0 further
+    expected_high = (model.trip_point(31, cold) - model.trip_point(16, cold)) - \
+        (model.trip_point(31, warm) - model.trip_point(16, warm))
+    assert high == pytest.approx(expected_high)
+    assert high < -0.002 and low > 0.002
+    assert model.correction_drift(31, cold, warm) == pytest.approx(-high, rel=0.05)
+
+
 def test_offset_sigma_follows_pelgrom_and_adds_in_quadrature():
     pair = model.Device("pair", 12, 0.5, 1, 1.0, 0.0045, 0.0, 0.0)
     assert model.offset_sigma([pair]) == pytest.approx(0.0045 / math.sqrt(6))
