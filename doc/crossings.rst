@@ -5,9 +5,8 @@ The sign-off runs every bench at tt, ss_cold and ff_hot, where process, supplies
 together. The specification's ranges also allow corners where they pull apart, so each block's own bench
 was run once at the eight crossings below, and the function bench at the one that stresses the trim most.
 `make crossings` runs them (benches/crossings.toml, about 13 CPU minutes) and writes its log to
-doc/records/crossings.txt, a failure too. The blocks that are drawn (quench, comparator and trim_dac) are
-simulated from their extracted netlists there, level_up and level_down from their schematics. The record
-was made on the design as committed in 6489350, and every row was met.
+doc/records/crossings.txt, a failure too. Every block is simulated from its extracted netlist there. The
+record was made on the design as committed in 9e48b9b, and every row was met.
 
 .. list-table::
    :header-rows: 1
@@ -74,8 +73,9 @@ Block benches
 -------------
 
 Figures from doc/records/crossings.txt. The record also holds the rows whose figures its per-bench
-lines leave out: no wrong decision of the comparator bench, the bias settling in 0.65 to 0.95 us, and
-OUT_HB at 3.0 to 3.6 V after every AVDD ramp with DVDD absent.
+lines leave out: no wrong decision of the comparator bench, the bias settling in 0.65 to 0.95 us, OUT_HB
+at 3.0 to 3.6 V after every AVDD ramp with DVDD absent, level_up's idle AVDD current of 34 to 54 nA and its
+OUT_H under 0.1 mV while IN pulses without DVDD.
 
 .. list-table::
    :header-rows: 1
@@ -92,14 +92,14 @@ OUT_HB at 3.0 to 3.6 V after every AVDD ramp with DVDD absent.
      - ff_hot_rc_slow
    * - quench.reset_settle_ns
      - at most 2
-     - 1.320
-     - 1.921
-     - 1.192
-     - 1.746
-     - 1.685
-     - 1.991
-     - 1.478
-     - 1.518
+     - 1.321
+     - 1.923
+     - 1.194
+     - 1.748
+     - 1.688
+     - 1.994
+     - 1.479
+     - 1.520
    * - quench.quench_kohm
      - 300 to 3000
      - 406
@@ -112,7 +112,7 @@ OUT_HB at 3.0 to 3.6 V after every AVDD ramp with DVDD absent.
      - 525
    * - quench.inhibit_2v_ns
      - at most 5
-     - 1.43
+     - 1.42
      - 2.48
      - 1.76
      - 2.98
@@ -122,14 +122,14 @@ OUT_HB at 3.0 to 3.6 V after every AVDD ramp with DVDD absent.
      - 1.56
    * - quench.quench_10ns_ff
      - at most 40
+     - 33.7
+     - 32.8
+     - 34.5
      - 33.6
-     - 32.7
-     - 34.4
-     - 33.5
-     - 33.8
-     - 32.4
-     - 33.0
-     - 34.4
+     - 33.9
+     - 32.6
+     - 33.1
+     - 34.5
    * - quench.quench_gate_filter_ns
      - at least 100
      - 154
@@ -142,14 +142,14 @@ OUT_HB at 3.0 to 3.6 V after every AVDD ramp with DVDD absent.
      - 188
    * - quench.anode_step_mv
      - at most 8
-     - 5.37
-     - 5.38
-     - 5.53
-     - 5.56
-     - 5.74
-     - 5.25
-     - 5.50
-     - 5.49
+     - 2.06
+     - 1.98
+     - 2.12
+     - 2.05
+     - 2.22
+     - 1.87
+     - 2.24
+     - 1.92
    * - comparator.tail_ua
      - at least 70
      - 149
@@ -184,22 +184,22 @@ OUT_HB at 3.0 to 3.6 V after every AVDD ramp with DVDD absent.
      - at least 2
      - 2.47
      - 2.68
-     - 2.54
+     - 2.55
      - 2.75
-     - 2.81
-     - 2.66
+     - 2.82
+     - 2.67
      - 2.47
-     - 2.72
+     - 2.71
    * - comparator.lsb_strobe_error_pct
      - at most 15
      - 6.5
-     - 6.5
-     - 7.2
-     - 7.4
-     - 7.2
-     - 7.7
-     - 7.5
      - 6.7
+     - 7.6
+     - 7.4
+     - 7.6
+     - 8.1
+     - 7.4
+     - 6.6
    * - comparator.cref_pf
      - at least 2
      - 2.34
@@ -242,24 +242,34 @@ OUT_HB at 3.0 to 3.6 V after every AVDD ramp with DVDD absent.
      - 130
    * - level_up.delay_max_ns
      - at most 0.6
-     - 0.43
-     - 0.38
-     - 0.36
-     - 0.38
-     - 0.39
-     - 0.56
-     - 0.48
-     - 0.30
+     - 0.433
+     - 0.364
+     - 0.369
+     - 0.386
+     - 0.372
+     - 0.558
+     - 0.490
+     - 0.293
    * - level_up.in_cap_ff
      - at most 70
-     - 61.2
-     - 60.7
-     - 63.4
-     - 62.8
-     - 64.8
-     - 57.8
-     - 56.7
-     - 67.0
+     - 48.6
+     - 49.0
+     - 48.3
+     - 48.8
+     - 49.8
+     - 46.8
+     - 46.9
+     - 50.6
+   * - level_up.collapse_inhibit_us
+     - at most 10
+     - 1.56
+     - 1.89
+     - 1.37
+     - 1.78
+     - 1.42
+     - 2.25
+     - 1.49
+     - 1.72
    * - level_down.delay_max_ns
      - at most 0.6
      - 0.16
@@ -271,15 +281,8 @@ OUT_HB at 3.0 to 3.6 V after every AVDD ramp with DVDD absent.
      - 0.23
      - 0.12
 
-Mended misses
--------------
-
-An earlier record (design as committed in e3f9fb8) missed two block budgets. The quench added 40.8 fF to
-ANODE at fs_avdd_high, most of it the channel of the passive-quench segments, which the fast nMOS charge
-further within the 10 ns of the measurement. The segments are now 7.5 um long instead of 10 um, which
-gives 32.4 to 34.4 fF. level_up took 0.62 ns for OUT_H to fall at ss_hot_low, where its hv pull-downs are
-driven from DVDD at 1.08 V and 85 C. Its latch is now asymmetric at the same input load and takes 0.56 ns
-there. The design notes give both repairs.
+The quench's reset settling at ss_hot_low, 1.994 ns against 2 ns, and level_up's delay there, 0.558 ns
+against 0.6 ns, are the thinnest margins of the record.
 
 Function bench
 --------------
@@ -288,9 +291,9 @@ The function bench ran at ss_hot_low. The trim is set at 27 C and used at 85 C, 
 (the unit current over the pair's transconductance) has drifted most from its 27 C value, and the slow
 pair at low AVDD has the least headroom. The same crossing also holds the slowest level_up and reset.
 
-The trim found code 10011, and the bits at 0.5 V and 1.5 V overvoltage were 1, 0, 1, 0 as meant (an
+The trim found code 01111, and the bits at 0.5 V and 1.5 V overvoltage were 1, 0, 1, 0 as meant (an
 early avalanche, a dark gate, an avalanche 1 ns before the strobe and a dark gate), so wrong_bits is 0.
-The anode stayed between -0.016 V and 3.006 V. The trim logic was co-simulated, as the function bench
-does away from tt, and the run took 88 s of CPU.
+The anode stayed between -0.021 V and 3.009 V. The trim logic was co-simulated, as the function bench
+does away from tt, and the run took 33 s of CPU.
 
 `make crossings` exited with status 0, and the record keeps that status.
