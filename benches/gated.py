@@ -45,11 +45,16 @@ AVDD_RETURN_EDGE = 20.0
 # The charge tolerance is 1e-13 C, ten times the default, which takes 40 to 48% off a gate's CPU time.
 # Trip levels at codes 0, 16 and 31 searched to 0.25 mV came out the same at tt and ff_hot and within
 # 0.25 mV at ss_cold, and the peak bounce of 20 gates at ff_hot moved from 171.0 to 170.6 mV.
-INTEGRATION = ".option method=trap gmin=1e-11 chgtol=1e-13"
+# The operating point gets ten times ngspice's Newton iterations (itl1, and itl2 for each gmin or source
+# step). At 85 C some mismatch samples' decks failed their operating point with every integration method
+# and the default limits. A deck whose first Newton attempt converges is not changed.
+OPERATING_POINT = "itl1=1000 itl2=1000"
+INTEGRATION = f".option method=trap gmin=1e-11 chgtol=1e-13 {OPERATING_POINT}"
 
 # A run that still stops is run again with the other integration method, then with the tighter tolerance
 # that the kit's notes advise, which costs 2.4 times the time.
-RETRIES = (".option method=gear gmin=1e-11", ".option method=gear gmin=1e-11 reltol=1e-4")
+RETRIES = (f".option method=gear gmin=1e-11 {OPERATING_POINT}",
+           f".option method=gear gmin=1e-11 reltol=1e-4 {OPERATING_POINT}")
 
 BREAKDOWN = 18.94
 MIDSCALE = 0b10000

@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each note is a failure met while building the first cut, with its cause and the fix that is in the
+Each note is a failure met while building the design, with its cause and the fix that is in the
 design now. Figures marked "development run" came from decks that were run once at tt while a block was
 sized and are not kept in the project; the others name the project bench that shows them.
 
@@ -39,9 +39,60 @@ Half-unit sink from a narrow device
 Level shifter state without DVDD
    A leaker that forces OUT_H low cannot tell "DVDD absent" from a normal input high without static
    current. Without a bias the latch powered up in the wrong state from two of three starts and 229 uA
-   flowed (development run, tt). level_up now has a MIM from AVDD that lifts a node while AVDD ramps, which pulls
-   the latch into the inhibited state. DVDD, or the latch once in that state, discharges the node again, so
-   nothing flows once powered (level_up bench, every corner).
+   flowed (development run, tt). level_up now has a MIM from AVDD that lifts a node (por) while AVDD ramps,
+   which pulls the latch into the inhibited state, and DVDD discharges it again once powered (level_up
+   bench, every corner). How por is held up without DVDD after the ramp is the note "DVDD lost while the
+   SPAD is armed".
+
+DVDD lost while the SPAD is armed
+   por was first cleared by DVDD and also by node a, so that the latch released it once it had reached the
+   inhibited state. When DVDD fell while a shifter held IN high, Mpor began to pull b down, a rose a little,
+   and the clearing device on a discharged por again: por stalled at 0.80 to 0.85 V for seconds. In the
+   macro, DVDD falling in 5 ns while INH was low left INH_H low and the anode at TEST, and 10 us later AVDD
+   drew 135 uA at tt through the comparator's open tail (powerup bench on a copy of 95b72ea, tt). No bench
+   had shown it, because the powerup bench removed DVDD only while INH held the macro inhibited.
+
+   por is now cleared by DVDD alone, and Mbias, an hv pMOS of 0.3/10 um whose gate is on VBP, lifts it
+   whenever DVDD is absent. No DVDD-level gate can turn an AVDD pMOS off, so that pull-up also flows while
+   DVDD holds por low. It must be a defined current of some tens of nA at every corner: a long pMOS with
+   its gate at VSS gives about 600 nA even at 0.3/50 um, and an off pMOS leaks about 1 pA. A thirtieth of
+   a VBP unit gives 38 to 53 nA a shifter (level_up bench, every corner), within the 100 nA of the idle
+   rows. After DVDD falls, por rises at about 1 V/us, Mpor fights Mup_b until the latch flips, and the
+   shifter is inhibited 1.1 to 2.1 us later (level_up bench, every corner, either latch state). In the
+   macro the anode is above 2 V 1.2 to 2.1 us after DVDD has fallen inside a gate or while RST is high,
+   and 10 us later AVDD draws 8.7 to 14.1 uA (powerup bench, every corner). While por climbs, the two
+   shifters that were set draw up to about 0.65 mA from AVDD for about a microsecond before they flip.
+
+A pin that sets a shifter without DVDD
+   Only INH passed a DVDD inverter before its shifter, so RST and CLK drove Mdown_a's gate straight from
+   the pins. With DVDD absent a tester's 1.2 V RST pulse set RST_H high while INH_H stayed high, and
+   nothing cleared it. On the powerup bench's new case, with RST, INH and CLK pulsed as in gates and DVDD
+   at 0, RST_H rose to 3.31 V and CLK_H to 3.32 V (powerup bench on a copy of 95b72ea, tt). Each shifter
+   now drives Mdown_a from a second DVDD inverter, so that both pull-downs hang on DVDD inverters and no
+   level on IN can turn either on without DVDD. RST_H and CLK_H now stay under 6.3 mV, and TEST carries
+   under 0.12 nA (powerup bench, every corner).
+
+level_up slower with its second inverter
+   With the old latch, the second inverter put the rising edge at 0.65 ns at ss_hot_low. Larger inverters
+   alone stopped near 0.60 ns, because b rising through Mup_b set the pace. The latch and the output
+   inverters were rebalanced (Mup_a 2.6 um, Mup_b 2.4 um, both pull-downs 32 um in 16 fingers), which gave
+   0.555 ns on the schematic at ss_hot_low. The first layout, with the pull-downs in two rows, put about
+   9 fF of wiring on a and b and gave 0.587 ns extracted. The pull-downs now stand side by side, each latch
+   side above its own, with the cross-coupled pMOS next to each other: 0.564 ns extracted at ss_hot_low
+   (level_up bench at the crossings, make crossings at 0a6f0cb). Without Cpor, a latch preset high lifted
+   OUT_H to 1.64 V halfway up the 1 us ramp, so Cpor stays at 25 um2 and Mpor is 2 um wide to outrun the
+   larger Mup_b (development runs).
+
+   That cut met every level_up row, but the macro lost its first avalanche at ss_cold. The rising edge of
+   OUT_H, which releases the inhibit through INH_HB and closes the reset through RST_H, came 38 ps later
+   (0.440 against 0.478 ns at ss_cold, level_up bench), the earliest photon that read 1 at 0.5 V moved from
+   1.0 to 1.05 ns at ss_cold (make window at 0a6f0cb), and the gates bench's avalanche at 1.0 ns read 0
+   there: 19 of 20 (gates bench, ss_cold). From INH falling at the pin, the inhibit's release took 102 ps
+   in the INH inverter, 72 and 41 ps in the two DVDD inverters, 112 ps for a to fall and 241 ps in the
+   output inverter (development run, ss_cold, 15 fF on INH_HB). Minput_n is now 12 um, Mdrive_p 24 um,
+   Mout_h_p 3.6 um and Mout_h_n 3.5 um, which takes 57 ps off the inhibit's release and 100 ps off RST_H's
+   rise at ss_cold and leaves the slowest edge at 0.558 ns at ss_hot_low (level_up bench at the crossings,
+   extracted), with IN's load at 47 to 51 fF.
 
 Forward-biased SPAD before the cathode bias
    The powerup bench first held the cathode at 0 V until its bias ramped. The inhibit then pulled the anode
@@ -80,6 +131,25 @@ AVDD steps inside a gate
    and CLK_HB sit at AVDD through the hold, by +6 mV and the quench by +2 mV (development runs as above,
    before the DAC's clamp).
 
+Reset dummy on AVDD
+   RST_HB, the gate of the reset dummy, came from level_up's output inverter on AVDD and sat at AVDD
+   through the hold, so an AVDD step inside the gate reached the held anode through the dummy's channel:
+   3.5 to 3.9 mV of the 5.3 to 5.7 mV that the quench bench's step moved the anode. The dummy's charge
+   balance needs its gate level to match RST_H's at RST falling, not to follow AVDD within the gate. A
+   small hv inverter inside the quench now drives the dummy from RST_H, on DUMMY_SUPPLY, a copy of the
+   quench-gate filter (rppd from AVDD and 780 fF of MIM to TEST, 117 to 170 ns). It has a filter of its own
+   because the dummy's gate takes about 26 fC at every RST fall, which would dip QUENCH_GATE; on its own
+   supply that dip is 29 to 49 mV and moves the dummy's gate by 1.0 to 2.5 mV over the rest of the gate
+   (quench bench, every corner). The quench's held-anode step fell from 5.3 to 5.7 mV to 1.9 to 2.2 mV
+   (quench bench, every corner), and the supply row at ff_hot from 11 to 9 mV (supply bench, ff_hot). The
+   quench grew from 828 to 1,577 um2.
+
+   The dummy now turns on about 0.1 ns after RST_H falls, when the reset switch is already open, so it takes
+   all of its channel charge from the anode. The quench bench's injection rose from 3.9 to 8.0 to 10.2 mV.
+   In the macro, where the level shifters' edges already left the dummy taking its whole charge from the
+   anode, the anode sits 4.7 to 5.0 mV above TEST at the strobe instead of 6 mV below it (model bench, tt),
+   so the trim range is better centred and the nominal part trims to code 15 instead of 19 to 21.
+
 Quench load at the fast-slow crossing
    The quench added 40.8 fF to ANODE at fs_avdd_high (make crossings), against 40 fF. About 30 fF of it
    was the segments' channel, which the fast nMOS charge further within the 10 ns of the measurement, and
@@ -107,9 +177,18 @@ DAC bias at the strobe
    take the AVDD current of that state to about 26 uA, against 20 uA. The LSB at the strobe is now within
    6.8 to 9.7% of the settled one (comparator bench, every corner, and 6.5 to 7.7% at the crossings), and
    the current step between codes at the strobe is 0.67 to 0.71 uA at tt instead of 0.3 to 3.4 uA, so
-   the trim curve is close to linear. The clamp feeds the code's sinks from AVDD through the off period,
-   which raises the power at tt from 65.5 to about 100 uW at the trimmed code, and the capacitor slows the
-   bias's settling after power-up from 0.17 to 0.92 us at ss_cold (trim_dac bench).
+   the trim curve is close to linear. The capacitor slows the bias's settling after power-up from 0.17 to
+   0.92 us at ss_cold (trim_dac bench).
+
+DA clamp on AVDD
+   MCLAMP's drain was first on AVDD, so the clamp fed the code's sinks, code x 0.625 uA, through 500 of
+   every 510 ns. Power at tt rose from 65.5 to 99.9 uW at the reset code 10000 (clean-clone run at
+   e5b2c8e), about 132 uW by hand at code 11111, and the power bench loaded only the reset code. The
+   follower needs about 0.7 V above DA, which sits at 0.2 to 0.4 V, so its drain is now on DVDD. With
+   DVDD absent CODE is 00000 and there is nothing to feed. The power bench now loads 11111, the most that
+   a trim can leave, and reads 90.5 uW at tt, 67.8 uW from AVDD and 22.7 uW from DVDD (power bench, tt,
+   level shifters from their schematics). The LSB at the strobe stays within 10.0% of the settled one at
+   ss_cold (comparator bench, ss_cold).
 
 level_up at slow, hot, low supply
    OUT_H fell 0.62 ns after IN at ss_hot_low (make crossings), against 0.6 ns. On that edge Mdown_b first
@@ -129,9 +208,9 @@ Power-up state on slow AVDD ramps
    mismatch, it came up wrong at 85 C on ramps of 100 ms to 1 s (development runs). Mleak, an hv pMOS from
    AVDD to por that is always off, leaks 5 to 130 times more into por than both clearing devices, so por
    sits at 0.13 to 0.2 V at any ramp rate and the same runs held up to ramps of 10 s at every corner and
-   crossing. DVDD or node a clears por once powered, so it costs picoamps. The level_up bench ramps AVDD
-   over 1 us, 1 ms and 10 ms with DVDD absent, from a neutral latch and from latches preset either way,
-   and reads each at the ramp's end and a ramp time later.
+   crossing. The level_up bench ramps AVDD over 1 us, 1 ms and 10 ms with DVDD absent, from a neutral latch
+   and from latches preset either way, and reads each at the ramp's end and a ramp time later. Mleak has
+   since given way to Mbias (note "DVDD lost while the SPAD is armed"), which lifts por with tens of nA.
 
 Inhibit released later after the level_up resize
    After level_up was resized for its slow edge, the release of the inhibit through the INH inverter
@@ -158,7 +237,21 @@ Junction diode and a 5 ns step
    the junction can be forward biased, draws the diode in. That bench keeps its 5 ns maximum step. With
    20 ns it took 45 s instead of 127 s at tt with the same figures, but stopped at ss_cold 2.21 us into
    the run, while DVDD rose, naming the forward diode (clean-clone sign-off run at eb5906a), and so it did
-   with 10 ns (development run).
+   with 10 ns (development run). The bench has since grown to 57 us (next note) and runs with a 10 ns
+   maximum step and the trapezoidal rule at a reltol of 1e-4.
+
+Power-up bench with DVDD lost inside a gate
+   The powerup bench now also loses DVDD inside a gate and while RST is high, and drives the pins as in
+   gates without DVDD, each followed by 10 us with AVDD up. With a 20 ns maximum step it stopped on a too
+   small time step while DVDD rose at 11.15 us, at tt (development run on a copy of 95b72ea). At 10 ns it
+   ran there, but stopped where por lifts both shifters' latches at once without DVDD, at 27.96 us at tt and
+   27.72 us at ff_hot, with gear at a reltol of 1e-3 or 1e-4 and with an rshunt of 1e12 ohm at ff_hot.
+   Without the forward diode it stopped at the same point naming the AVDD bond wire's inner node, so the
+   diode was only where ngspice noticed. The trapezoidal rule at a reltol of 1e-4 runs through at every
+   corner, in about 200 s of CPU a corner against about 145 s for the old 25 us deck (development runs).
+   The first timeline of the longer bench let the cathode's bias fall while AVDD was still up, and the
+   junction passed 146 uA forward (development run, tt). The cathode now holds AVDD less 0.2 V until AVDD
+   starts to fall, as in the rest of the bench.
 
 Time steps that ngspice gave up on
    Long runs stopped now and then with "timestep too small" about 11 ns into a gate, just after the latch
@@ -191,6 +284,17 @@ Time steps that ngspice gave up on
    trip round of the trim bench (-20 C, sample 9) still stopped, 2.1 ns after its strobe, and ran through
    when run again with gear. Its cause is not found yet. In the clean-clone run at 52ac7b6 no deck of the
    command benches stopped.
+
+Operating points at 85 C
+   The first clean-clone run after the level shifters were drawn and repaired failed the residual row: 4
+   of the trim bench's 40 runs, all at 85 C, ended when a trip round's operating point failed with every
+   integration method of the retries ("timestep too small" at the initial time point, every node NaN), and
+   8 more runs needed a retry (clean-clone run at 166d299). ngspice's dynamic and true gmin stepping failed
+   on those decks and source stepping failed too. Which block was drawn or from its schematic, or skipping
+   the first Newton attempt, moved the failure from sample to sample, so no single element was at fault. With
+   ten times the Newton iterations for the operating point (itl1 and itl2 of 1000) all eight failing decks
+   reached it, and all 20 samples at 85 C ran without a retry (trim bench at tt and 85 C, development run).
+   The gate decks now carry these limits, which leave alone every deck whose first Newton attempt converges.
 
 Gate waveforms drawn at the wrong time
    doc/function_tt.png was drawn with the first gate at 40 ns after the decks had moved it to 30 ns, so
@@ -336,7 +440,9 @@ Reset injection with the level shifters driving
    anode sits 8.2 to 9.5 mV below TEST at the strobe at every corner (model bench). With the real,
    slower edges most of the reset switch's channel charge leaves through TEST while the switch still
    conducts, and the dummy takes its whole channel charge from the anode. The trim cancels this, so the
-   design is unchanged, and the model takes its injection from runs with the level shifters.
+   design is unchanged, and the model takes its injection from runs with the level shifters. Since the
+   dummy's driver moved into the quench, the anode sits 4.7 to 5.0 mV above TEST instead (note "Reset
+   dummy on AVDD").
 
 Trip point against code
    The model first took the sink currents at the strobe and the settled DAC unit. At code 0 it then gave
@@ -347,17 +453,39 @@ Trip point against code
    The design is unchanged, since the search works on the real curve, and the model takes the sink
    currents of each code from its own block run.
 
-Block runs at the model's own trip point
+Block runs that decide
    The sink currents that count are those over the comparator's integration time, from the release of
    its reset to the outputs' common mode reaching 0.5 V, because the capacitive currents of the rising
    drains belong to the balance too. Away from its trip point the latch starts to decide within that time
-   and the drain currents follow, so the model moves about half as fast as the level of the run, the
+   and the drain currents follow, so the model moved about half as fast as the level of the run, the
    other way. At code 0 a run at 300 mV gave a model trip of 339 mV and one at 335 mV gave 321 mV
-   (development runs, tt). The model bench therefore runs each code three times,
-   each at a secant step towards the level where the model's trip point equals the level of its run.
-   This ties the model a little to the block's own decision: with the pair fault planted, the model moved
-   by 33 mV at code 15 while the transistors moved by 137 mV (model bench on a patched copy, tt). The
-   fault still shows as a disagreement of 88 to 145 mV over the three corners.
+   (development runs, tt). The model bench first ran each code three times, each at a secant step towards
+   the level where the model's trip point equals the level of its run. That fixed point tied the model to
+   the block's own decision: held out at codes 7 and 23 at tt, it agreed with the macro to 0.125 mV, where
+   one pass at the design point was 4.1 and 4.4 mV off, and a model error showed at two thirds.
+
+   The strobe runs now short OUTP to OUTN through 1 ohm, so that the latch cannot decide whatever the
+   input, while its outputs still rise together as they do at a trip point and the drains move as they do
+   there. Each code runs once, at the design point's trip level. A level 20 mV either side now moves the
+   sink difference at code 0 by 0.35 uA, about 1.3 mV at the input (development runs, tt), against the
+   half-speed response before. The transistors' trip points are searched to 0.5 mV, and the model agrees
+   with them within -2.75 mV at tt (model bench, tt).
+
+Logic bench blind after DONE
+   The logic bench checked the code only while CAL was high, but after trim the macro runs with CAL and
+   LOAD low. Three edits of the RTL's branch for CAL low passed it with 0 failures: the code cleared to
+   10000, DONE dropped, and the code moved on a decision. After every search the bench now runs four gates
+   with CAL and LOAD low and DECISION alternating, and checks CODE and DONE after each, also after a search
+   that CAL aborted. The three edits now give 1,556, 1,584 and 1,438 failures (Icarus, edited copies of the
+   RTL, kept as tests in tests/test_sar_logic.py), and the planted code_cleared_on_cal_low fails the row.
+
+Reset test that never released
+   The reset test sampled the outputs only while RSTN held them, so a step register left out of the reset
+   gave 0 unknown outputs in the RTL and in the gate netlist. The test now releases RSTN with known inputs
+   and CAL high and runs eight CLK cycles with a sample after each falling edge. Such a register gives 6
+   unknown outputs in the gate netlist and none in the RTL, whose if on an unknown step takes its else
+   branch (Icarus, edited copy, a test in tests/test_sar_logic.py), and the planted step_without_reset
+   fails the row through the gate view.
 
 Clock waveform lost in the flow
    The stock flow's reference constraints after global routing recreate the clock without its waveform,
@@ -391,6 +519,14 @@ Tail of 100 units after the DAC was drawn
    Its fingers stay 2 um wide like the bias branch's units, because 8 um fingers ran 8% low at ss_cold
    through the width dependence of the threshold.
 
+Pin capacitance from the summed source current
+   The pin bench (make pins) first took each input's charge by summing the source current over the output
+   points, and a plain 30 fF capacitor read 27.7 to 29.9 fF depending on the integration options. A
+   current-controlled source into a 1 pF capacitor now integrates the current inside ngspice, which reads
+   30.00 fF (development runs). The same bench on the board stopped on a too small time step during its
+   500 ns ramps at ss_cold and ff_hot, at the AVDD bond wire, and went through only on gear at up to 430 s
+   of CPU, so it takes the macro alone with ideal supplies.
+
 Kit generator traps
    The rppd snake of Magic's generator stops its last leg 0.13 um short of the body when the number of
    legs is even, so LVS saw no resistor; the script flattens the resistor in place and paints the
@@ -401,3 +537,17 @@ Kit generator traps
    working folder, so nothing writes .mag files there. Single gate contacts leave pSD short of an hv
    pMOS gate and Metal1 or Metal2 pads under their minimum areas, and the generator's substrate ring
    leaves its thick oxide 0.84 um wide against 0.86 um; the scripts pad each of these.
+
+Device centres from the bounding box
+   level_down's first script placed each device by the centre of its cell's bounding box. A pMOS with only
+   its bottom gate contact has an n-well that is not symmetric about the gate, so it landed 65 nm low and
+   the q track came within 0.13 um of its source and drain metal (M1.b, three places). Devices are now
+   placed by their cell origin, the gate centre, as in the comparator's script.
+
+Wells and plates of the dummy's driver
+   The driver pMOS of the reset dummy sits in an n-well on DUMMY_SUPPLY, first 1.08 um from the inhibit
+   pMOS's well on AVDD. The kit's deck wants 1.8 um between n-wells on different nets (NW.b1) and derives
+   a buried layer under wells wider than about 3 um (NBL.c, NBL.d), so the driver moved up 0.8 um. The two
+   filter MIMs' TopMetal1 plates were 1.6 um apart against 1.64 um (TM1.b), so the second moved up 0.3 um,
+   and a Metal5 strip joins the bottom plates on TEST. Magic ignored MASKHINTS_EXTBLOCK in micron units,
+   and LVS found no rppd until the hint holding both resistor boxes was set in internal units.
