@@ -60,7 +60,7 @@ DVDD lost while the SPAD is armed
    rows. After DVDD falls, por rises at about 1 V/us, Mpor fights Mup_b until the latch flips, and the
    shifter is inhibited 1.1 to 2.1 us later (level_up bench, every corner, either latch state). In the
    macro the anode is above 2 V 1.2 to 2.1 us after DVDD has fallen inside a gate or while RST is high,
-   and 10 us later AVDD draws 8.7 to 14.1 uA (powerup bench, every corner). While por climbs, the two
+   and 10 us later AVDD draws 8.7 to 14.1 uA (powerup bench, every corner, clean-clone run at 12bb5d4). While por climbs, the two
    shifters that were set draw up to about 0.65 mA from AVDD for about a microsecond before they flip.
 
 A pin that sets a shifter without DVDD
@@ -69,8 +69,8 @@ A pin that sets a shifter without DVDD
    nothing cleared it. On the powerup bench's new case, with RST, INH and CLK pulsed as in gates and DVDD
    at 0, RST_H rose to 3.31 V and CLK_H to 3.32 V (powerup bench on a copy of 95b72ea, tt). Each shifter
    now drives Mdown_a from a second DVDD inverter, so that both pull-downs hang on DVDD inverters and no
-   level on IN can turn either on without DVDD. RST_H and CLK_H now stay under 6.3 mV, and TEST carries
-   under 0.12 nA (powerup bench, every corner).
+   level on IN can turn either on without DVDD. RST_H and CLK_H now stay under 7.0 mV, and TEST carries
+   under 0.12 nA (powerup bench, every corner, clean-clone run at 12bb5d4).
 
 level_up slower with its second inverter
    With the old latch, the second inverter put the rising edge at 0.65 ns at ss_hot_low. Larger inverters
@@ -186,9 +186,9 @@ DA clamp on AVDD
    e5b2c8e), about 132 uW by hand at code 11111, and the power bench loaded only the reset code. The
    follower needs about 0.7 V above DA, which sits at 0.2 to 0.4 V, so its drain is now on DVDD. With
    DVDD absent CODE is 00000 and there is nothing to feed. The power bench now loads 11111, the most that
-   a trim can leave, and reads 90.5 uW at tt, 67.8 uW from AVDD and 22.7 uW from DVDD (power bench, tt,
-   level shifters from their schematics). The LSB at the strobe stays within 10.0% of the settled one at
-   ss_cold (comparator bench, ss_cold).
+   a trim can leave, and reads 95.4 uW at tt, 71.4 uW from AVDD and 24.1 uW from DVDD (power bench, tt,
+   clean-clone run at 12bb5d4). The LSB at the strobe stays within 10.1% of the settled one at ss_cold
+   (comparator bench, ss_cold).
 
 level_up at slow, hot, low supply
    OUT_H fell 0.62 ns after IN at ss_hot_low (make crossings), against 0.6 ns. On that edge Mdown_b first
@@ -248,7 +248,10 @@ Power-up bench with DVDD lost inside a gate
    27.72 us at ff_hot, with gear at a reltol of 1e-3 or 1e-4 and with an rshunt of 1e12 ohm at ff_hot.
    Without the forward diode it stopped at the same point naming the AVDD bond wire's inner node, so the
    diode was only where ngspice noticed. The trapezoidal rule at a reltol of 1e-4 runs through at every
-   corner, in about 200 s of CPU a corner against about 145 s for the old 25 us deck (development runs).
+   corner, in about 200 s of CPU a corner (development runs).
+   At the default reltol of 1e-3 the trapezoidal rule also ran through, in about half the time, but read
+   the anode's peak at 3.87 V at ff_hot and 3.15 V at ss_cold, where 1e-4 reads 3.61 and 3.01 V as the
+   function bench does (development runs), so the bench keeps 1e-4.
    The first timeline of the longer bench let the cathode's bias fall while AVDD was still up, and the
    junction passed 146 uA forward (development run, tt). The cathode now holds AVDD less 0.2 V until AVDD
    starts to fall, as in the rest of the bench.
@@ -469,7 +472,8 @@ Block runs that decide
    there. Each code runs once, at the design point's trip level. A level 20 mV either side now moves the
    sink difference at code 0 by 0.35 uA, about 1.3 mV at the input (development runs, tt), against the
    half-speed response before. The transistors' trip points are searched to 0.5 mV, and the model agrees
-   with them within -2.75 mV at tt (model bench, tt).
+   with them within -2.75 to -2.25 mV at the three corners, while the planted pair fault now moves the
+   disagreement to -130 to -196 mV instead of -85 to -145 mV (clean-clone run at 12bb5d4).
 
 Logic bench blind after DONE
    The logic bench checked the code only while CAL was high, but after trim the macro runs with CAL and

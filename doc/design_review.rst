@@ -6,8 +6,9 @@ through it and reported eleven faults, each with its failing case, and the plan 
 cut. A second reading of the plan added three cases on bounce and on the trip measurement (rows 12 to 14),
 and the cost of the first cut's sign-off is row 15. Rows 16 to 19 came with the drawn core, rows 20
 to 25 with the model, the trim logic's benches and its flow, rows 26 to 30 with the repairs after
-the drawn core, and row 31 came from their runs. The table keeps each finding with the fix as it is built
-and the run that covers it. Runs are named as
+the drawn core, and row 31 came from their runs. The review after the sign-off and its plan's review are
+S1 to S7 and T1 to T5 at the end. The table keeps each finding with the fix as it is built and the run
+that covers it. Runs are named as
 bench and corner; "every corner" means tt, ss_cold and ff_hot in the sign-off run.
 
 .. list-table::
@@ -23,8 +24,8 @@ bench and corner; "every corner" means tt, ss_cold and ff_hot in the sign-off ru
      - A 20 uA static tail charges the latch outputs with about 10 uA at ss_cold, so CLK to OUT takes
        3.2 to 4.8 ns and small trim decisions outlast the 5 ns CLK high.
      - Blocks strobe_delay, threatens residual_offset
-     - The tail is a pMOS controlled source of 100 uA that conducts only while INH_H is low, with its
-       switch at the drain and a cancelling MIM on VBP. Latch nodes are 7 to 9 fF without wiring.
+     - The tail is a pMOS controlled source that conducts only while INH_H is low, with its switch at
+       the drain and a cancelling MIM on VBP, now 100 units of the 1.25 uA bias (125 uA at tt, row 16). Latch nodes are 7 to 9 fF without wiring.
      - delay bench at every corner; comparator bench's regen_1mv_ns (a 1 mV decision) at ss_cold
    * - 2
      - DAC full scale was 62% of a side current, so at code 31 the sinking side kept about half its current.
@@ -54,7 +55,7 @@ bench and corner; "every corner" means tt, ss_cold and ff_hot in the sign-off ru
      - Maximum step 5 ns in quiet stretches (now 20 ns), one-gate trial transients shared by the trimmed
        and untrimmed searches, a smaller search logic. That still left about 35 s of CPU a gate period, and
        the rest of the cut is row 15.
-     - the CI run time in the README (139 CPU minutes at 52ac7b6)
+     - the CI run time in the README
    * - 6
      - Reset-switch injection shifts the untrimmed trip 10 to 14 mV to one side, and the trim range at the
        lowest LSB is 36 mV against 38 mV needed.
@@ -133,8 +134,8 @@ bench and corner; "every corner" means tt, ss_cold and ff_hot in the sign-off ru
        and the damped AVDD decoupling removes the 10 GHz ring behind the stopped time steps. The DAC's bits,
        its pedestal and the counter bank's buffers are one instance each with m, since device evaluations
        were nearly all of a deck's time, and the pre-roll's edges are merged.
-     - clean-clone .ci/run at 52ac7b6: 18 minutes of wall time and 139 CPU minutes, within the 30 minutes
-       and 150 CPU minutes (README, Run time); make logic-views at 52ac7b6
+     - the CI run time in the README, within the 30 minutes of wall time and the 180 CPU minutes that a
+       machine with 2 cores allows; make logic-views (doc/records/logic_views.txt)
 
    * - 16
      - The comparator's block bench loaded the pair with ideal sinks fed from an ideal 5 uA bias, so it
@@ -173,8 +174,9 @@ bench and corner; "every corner" means tt, ss_cold and ff_hot in the sign-off ru
        they pull apart.
      - Unknown until run
      - Each block's bench ran once at eight crossings and the function bench at ss_hot_low
-       (doc/crossings.rst). Two block budgets miss there by 2 to 3%: the quench's ANODE load at
-       fs_avdd_high (40.8 fF) and level_up's delay at ss_hot_low (0.62 ns). Both are on signoff/pending.
+       (doc/crossings.rst). Two block budgets missed there by 2 to 3%: the quench's ANODE load at
+       fs_avdd_high (40.8 fF) and level_up's delay at ss_hot_low (0.62 ns). Both were mended (row 28), and
+       the crossings are rerun after each change of a block.
      - make crossings (doc/records/crossings.txt)
 
    * - 20
@@ -229,9 +231,10 @@ bench and corner; "every corner" means tt, ss_cold and ff_hot in the sign-off ru
        minutes.
      - Budget
      - The model bench runs its three searches side by side, each in its own ngspice runs, to 2 mV, so the
-       fault costs its wall time once (232 to 268 s against 560 s). Three clean-clone runs took 196.0,
-       213.5 and 229.5 CPU minutes against the 200 allowed, and 35.1, 29.8 and 32.1 minutes against 30,
-       as the same decks grew slower through the day (trim 75.2 to 91.2 CPU minutes). Not mended here.
+       fault costs its wall time once (232 to 268 s against 560 s). Three clean-clone runs then took
+       196.0, 213.5 and 229.5 CPU minutes and 35.1, 29.8 and 32.1 minutes of wall time, as the same decks
+       grew slower through the day (trim 75.2 to 91.2 CPU minutes). Mended by row 29 against the budget
+       of 180 CPU minutes.
      - the CI run time in the README
 
    * - 26
@@ -309,8 +312,7 @@ the sign-off's cost, and V3 came with the quench's layout and its planted fault.
        CPU with buffers at the pins and gear integration, and 34 s with inverters and the trapezoidal rule
        (development runs at tt). The trip search takes four gates from 16 mV to 1 mV and tests beyond its
        window only when it lands on an end.
-     - each bench's CPU time from the CI log, in the README (trim 66, function 25, gates 15 CPU minutes at
-       52ac7b6)
+     - each bench's CPU time from the CI log, in the README's table of benches
    * - V2
      - A piece of work judged by its wall time on a large machine can use the whole CPU budget unseen.
      - Budget
@@ -358,9 +360,9 @@ before the work.
        path of a few mV that no filter reaches.
      - Bench could pass with the fault
      - The supply bench steps AVDD at RST falling and ending 2 ns before the strobe, in each direction the
-       range allows. The filter takes 125 to 188 ns. On the quench alone the reset dummy gives 3.5 to
+       range allows. The filter takes 125 to 188 ns. On the quench alone the reset dummy gave 3.5 to
        3.9 mV and every other path under 1 mV, and in the macro the level shifters' outputs give about
-       6 mV at ff_hot (notes).
+       6 mV at ff_hot (notes). The dummy's gate now swings to a filtered supply of its own (S3).
      - supply bench at every corner; quench_avdd_step row
    * - R2
      - A filter capacitor returned to VSS would follow the VSS-to-TEST bounce (up to 100 mV before the
@@ -393,7 +395,123 @@ before the work.
        back finding 9 (the SPAD armed, or 0.4 mA into TEST).
      - Wrong state at power-up
      - The level_up bench ramps AVDD over 1 us, 1 ms and 10 ms with DVDD absent at every corner and reads
-       the state at the ramp's end and a ramp time later. Mleak holds por up whatever the ramp (ramps up to
-       10 s held in development runs with one pull-up skewed).
+       the state at the ramp's end and a ramp time later. Mleak held por up whatever the ramp (ramps up to
+       10 s held in development runs with one pull-up skewed); Mbias, a current of tens of nA from VBP, now
+       does (S1).
      - level_up bench's powerup rows at every corner and crossing; powerup bench
 
+
+Review after the sign-off
+-------------------------
+
+The signed-off specification was reviewed again: the circuits, the model, the logic's benches and the
+documents were read, and cases of the review's own were run on the extracted core (S1 to S7). The plan that
+answers them and goes on to the hard macro was then read by one reviewer who had no part in it (T1 to T5).
+T2 to T4 belong to the hard macro, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - S1
+     - DVDD falling to 0 in 5 ns, 4 ns into a gate with INH low: level_up's por was cleared by node a as
+       soon as Mpor began to pull b down, and stalled at 0.80 to 0.85 V. 20 us later INH_H was low, the
+       anode sat at TEST and AVDD drew 21.4, 16.7 and 27.2 uA at tt, ss_cold and ff_hot (run on the
+       extracted core). The powerup bench removed DVDD only while INH held the macro inhibited.
+     - Wrong state and two DVDD-absent rows, in a case no bench ran
+     - por is cleared by DVDD alone, and Mbias, a thirtieth of a VBP unit, lifts it with 38 to 53 nA
+       whenever DVDD is absent. The macro is inhibited 1.2 to 2.1 us after DVDD falls inside a gate or while RST
+       is high, and 10 us later AVDD draws 8.7 to 14.1 uA (powerup bench, every corner, clean-clone run at 12bb5d4).
+     - powerup bench at every corner (powerup_dvdd_lost_inhibit and the DVDD-absent rows, read 10 us after
+       DVDD is lost); level_up bench's level_up_dvdd_lost row
+   * - S2
+     - MCLAMP's drain was on AVDD, so the clamp fed code x 0.625 uA through the off period: power rose from
+       65.5 to 99.9 uW at the reset code and would reach about 132 uW at code 11111, which the power bench
+       never loaded.
+     - Power and margin
+     - MCLAMP's drain is on DVDD, about 0.7 V above DA, and with DVDD absent CODE is 00000. The power bench
+       loads code 11111: 95.4 uW at tt, 71.4 uW from AVDD and 24.1 uW from DVDD (clean-clone run at 12bb5d4).
+     - power bench at code 11111 (power row); comparator bench's comparator_lsb_at_strobe
+   * - S3
+     - RST_HB, the reset dummy's gate, followed AVDD through the hold: 3.5 to 3.9 mV of the 11 mV that an
+       in-gate AVDD step moved the trip point at ff_hot.
+     - Margin on the supply row
+     - An hv inverter in the quench drives the dummy from RST_H, on DUMMY_SUPPLY, its own rppd and 780 fF
+       of MIM to TEST (117 to 170 ns). The quench's held-anode step fell from 5.3 to 5.7 mV to 1.9 to
+       2.2 mV, and the supply row at ff_hot from 11 to 9 mV, and 5 to 9 mV over the corners (clean-clone run at 12bb5d4, against 9 to 11 mV at e5b2c8e).
+     - supply bench at every corner; quench bench's quench_avdd_step row
+   * - S4
+     - The logic bench never checked the code after DONE with CAL low. Clearing the code when CAL falls,
+       dropping DONE, or letting the code move on a decision each passed it with 0 failures.
+     - A trim could be lost in use unseen
+     - Four gates with CAL and LOAD low and DECISION alternating after every search, CODE and DONE checked
+       after each, also after an aborted search. The three edits give 1,556, 1,584 and 1,438 failures.
+     - sar_bench (logic_bench row); fault code_cleared_on_cal_low; tests/test_sar_logic.py
+   * - S5
+     - The reset test never released RSTN, so a step register left out of the reset gave 0 unknown outputs
+       in the RTL and in the gate netlist.
+     - A reset fault passed
+     - RSTN is released with known inputs and CAL high, then eight CLK cycles with a sample after each
+       falling edge. The gate netlist with the step register unreset gives 6 unknown outputs.
+     - sar_reset (logic_reset row); fault step_without_reset
+   * - S6
+     - The model's block runs decided: each code's run was moved by secant steps until the model's trip
+       point equalled the run's TEST level, so a model error showed at two thirds. Held out at codes 7 and
+       23 (tt), the fixed point agreed with the macro to 0.125 mV, one pass at the design point to 4.1 and
+       4.4 mV.
+     - The agreement row was partly circular
+     - The strobe runs short the latch outputs, so that the latch cannot decide while its outputs rise in
+       common mode, and run once at the design point. The macro's trip points are searched to 0.5 mV, and
+       to 5% of the distance beyond 10 mV, where a far trip is bracketed first (about 10 gates instead of
+       17). The model agrees within -2.75 to -2.25 mV over the corners, and the pair fault now fails it by -130 to -196 mV (clean-clone run at 12bb5d4).
+     - model bench at every corner (model_agreement); fault pair_width_doubled; tests/test_gated.py and
+       tests/test_model.py
+   * - S7
+     - Figures without a run (the residual budget's terms, three plots), stale review rows, three tail
+       currents and three CPU budgets, the model's 2 mV resolution unstated, and no electrical data on the
+       pins (OUT at 200 fF took 1.53 ns at ss_cold against 1.11 ns at 20 fF, held out).
+     - Documents
+     - Every figure names its run, rows 1, 5, 15, 19, 25 and V1 mended, one tail current (125 uA at tt)
+       and one budget of 180 CPU minutes. The datasheet gives each input's capacitance and switching level,
+       OUT's delay against its load, the tester inputs' setup and hold, RSTN at power-up, the board and the
+       trim search gate by gate.
+     - make pins (doc/records/pins.txt); the datasheet
+   * - T1
+     - Only INH passed a DVDD inverter before level_up, and Mdown_a outran Mup_a tenfold. With DVDD absent
+       and the tester pulsing RST, INH and CLK, the first RST pulse latched RST_H high for good with INH_H
+       high: 374, 275 and 479 uA flowed from AVDD into TEST at tt, ss_cold and ff_hot (run on the extracted
+       core).
+     - Wrong state and 0.3 to 0.5 mA without DVDD
+     - A second DVDD inverter drives Mdown_a in every shifter, so no pin can set a shifter without DVDD.
+       With the pins pulsed and DVDD absent, RST_H and CLK_H stay under 7.0 mV (clean-clone run at 12bb5d4). The latch was rebalanced
+       for the extra stage and sized for the inhibit's release: 0.558 ns at ss_hot_low, extracted.
+     - powerup bench's powerup_pins_without_dvdd at every corner; level_up bench's
+       level_up_pin_without_dvdd; level_up_delay in signoff/level_up.toml and make crossings
+   * - T2
+     - The platform's power ring needs a 100 um core, so a 60 x 60 um die cannot hold the stock grid.
+     - Blocks the hard macro's build
+     - Not built yet. The trim logic is still routed only inside its sign-off bench, in a 141 x 147 um die.
+     - none yet
+   * - T3
+     - LVS of an assembly cannot match while isalt_top holds the Yosys netlist and ideal wire capacitors.
+     - Would fail the hard macro's sign-off
+     - Not built yet. The estimated loads stay in isalt_top until the assembly gives the wires' loads.
+     - none yet
+   * - T4
+     - One 81.6 x 81.6 um decoupling MIM breaks MIM.g, at most 5,625 um2 a device.
+     - DRC of the hard macro
+     - Not built yet. The decoupling has no layout.
+     - none yet
+   * - T5
+     - The CPU budget of the plan did not close: about 188 CPU minutes at this machine's speed.
+     - Blocks CI on a 2-core machine
+     - Power at code 11111 only, the pair fault's far trips bracketed in few gates. A gate period of the
+       trim deck cost 2.29 s of CPU before the repairs and 2.31 s after (delay bench at tt, six gates,
+       5,473 and 5,926 time points, each run alone on the same day). The clean-clone run at 12bb5d4 took
+       75.5 CPU minutes on a fast day, which would be about 180 at the speed of the run at e5b2c8e.
+     - the CI log; the README's run time table
