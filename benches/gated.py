@@ -531,6 +531,20 @@ def run_deck(folder, stem, text):
     return log
 
 
+def run_with_retries(folder, stem, text):
+    """run_deck, and where ngspice gives up on a time step, the same deck again with each of the RETRIES."""
+    try:
+        return run_deck(folder, stem, text)
+    except StepTooSmall:
+        for attempt, option in enumerate(RETRIES, start=1):
+            print(f"note: {stem}.sp stopped on a too small time step; run again with '{option}'", flush=True)
+            try:
+                return run_deck(folder, f"{stem}_retry{attempt}", text.replace(INTEGRATION, option, 1))
+            except StepTooSmall:
+                continue
+        raise
+
+
 class Simulator:
     """Writes decks into one run folder and runs ngspice on them, one thread each."""
 
@@ -559,23 +573,9 @@ class Simulator:
         stem = f"{self.count:02d}_{name}"
         header = self.header_at(temperature)
         text = deck(sequence, header, self.netlist, f"{name} at {temperature} C", self.logic)
-        try:
-            results = self._simulate(stem, text)
-        except StepTooSmall:
-            for attempt, option in enumerate(RETRIES, start=1):
-                print(f"note: {stem}.sp stopped on a too small time step; run again with '{option}'", flush=True)
-                try:
-                    results = self._simulate(f"{stem}_retry{attempt}", text.replace(INTEGRATION, option, 1))
-                    break
-                except StepTooSmall:
-                    continue
-            else:
-                raise
+        results = parse_results(run_with_retries(self.folder, stem, text))
         check_ready(results, sequence, self.logic)
         return results
-
-    def _simulate(self, stem, text):
-        return parse_results(run_deck(self.folder, stem, text))
 
 
 # loaded before every search, which must still start from 10000

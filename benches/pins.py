@@ -11,9 +11,9 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from command import environment, report  # noqa: E402
 from cpu_time import print_children_time  # noqa: E402
-from gated import (BREAKDOWN, EDGE, INTEGRATION, LOGIC_VIEWS, RETRIES, ROOT, STROBE,  # noqa: E402
-                   BenchError, Gate, Sequence, Simulator, StepTooSmall, Waveform, deck, parse_results, require,
-                   run_deck, trim, write_spiceinit)
+from gated import (BREAKDOWN, EDGE, INTEGRATION, LOGIC_VIEWS, ROOT, STROBE, BenchError, Gate,  # noqa: E402
+                   Sequence, Simulator, Waveform, deck, parse_results, require, run_with_retries, trim,
+                   write_spiceinit)
 import sar_flow  # noqa: E402
 from sar_flow import FlowError  # noqa: E402
 
@@ -462,20 +462,6 @@ def capacitance_ff(conductance, susceptance, frequency=AC_FREQUENCY):
     if capacitance <= 0:
         raise BenchError(f"an admittance of {conductance:.3g} + j{susceptance:.3g} S is not capacitive")
     return capacitance
-
-
-def run_with_retries(folder, stem, text):
-    """A deck run as the gate decks are, again with the other integration settings if it stops."""
-    try:
-        return run_deck(folder, stem, text)
-    except StepTooSmall:
-        for attempt, option in enumerate(RETRIES, start=1):
-            print(f"note: {stem}.sp stopped on a too small time step; run again with '{option}'", flush=True)
-            try:
-                return run_deck(folder, f"{stem}_retry{attempt}", text.replace(INTEGRATION, option, 1))
-            except StepTooSmall:
-                continue
-        raise
 
 
 def measure_pins(folder, header, netlist, avdd, dvdd):
