@@ -266,9 +266,10 @@ Trim procedure
 The tester waits at least 1.5 us after AVDD reaches its level, holds the cathode 1 V below breakdown,
 drives TEST to 0.25 V, raises CAL and runs normal gates. The wait covers the DAC's bias, which settles to
 1% in 0.64 to 0.95 us over the corners and crossings (trim_dac bench). The first falling CLK edge with CAL
-high loads 10000, whatever code was loaded before, and each of the next five decides one bit from the MSB
-down. DONE rises after six gates, 3.06 us at the standard period. The tester reads CODE and stores it. In
-use it returns TEST to ground, ramps the cathode to breakdown plus the overvoltage while the SPAD is
+high after one with CAL low (or after LOAD or RSTN) loads 10000, whatever code was loaded before. A CAL
+pulse that no falling CLK edge sees low starts no search, and the old code and DONE stay. Each of the next
+five falling edges decides one bit from the MSB down. DONE rises after six gates, 3.06 us at the standard
+period. The tester reads CODE and stores it. In use it returns TEST to ground, ramps the cathode to breakdown plus the overvoltage while the SPAD is
 inhibited, and loads the stored code with LOAD. LOAD may stay high, since it loads the same code on every
 falling CLK edge. A gate that follows a change of code must come at the standard period or later, since
 the DAC takes hundreds of ns to settle after its code changes: a gate 26 ns after a change from 10000 to

@@ -1,8 +1,8 @@
 // Successive-approximation search for the comparator trim code.
-// With CAL high, the first falling CLK edge loads 10000 and each of the next five takes one bit from the MSB
-// down: a 1 on DECISION (the anode read above the threshold) clears the bit under trial, a 0 keeps it, and the
-// next bit is set for trial. DONE rises with the last decision and stays until a new search, a load or RSTN.
-// LOAD with CODE_IN sets the code directly on a falling edge, and a search always restarts from 10000.
+// The first falling CLK edge with CAL high after one with CAL low (or after LOAD or RSTN) loads 10000, and
+// each of the next five takes one bit from the MSB down: a 1 on DECISION (the anode read above the threshold)
+// clears the bit under trial, a 0 keeps it, and the next bit is set for trial. DONE rises with the last
+// decision and stays until a new search, a load or RSTN. LOAD with CODE_IN sets the code on a falling edge.
 module trim_sar (
     input  logic       clk,
     input  logic       rstn,
