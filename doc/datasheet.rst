@@ -269,11 +269,12 @@ drives TEST to 0.25 V, raises CAL and runs normal gates. The wait covers the DAC
 high after one with CAL low (or after LOAD or RSTN) loads 10000, whatever code was loaded before. A CAL
 pulse that no falling CLK edge sees low starts no search, and the old code and DONE stay. Each of the next
 five falling edges decides one bit from the MSB down. DONE rises after six gates, 3.06 us at the standard
-period. The tester reads CODE and stores it. In use it returns TEST to ground, ramps the cathode to breakdown plus the overvoltage while the SPAD is
-inhibited, and loads the stored code with LOAD. LOAD may stay high, since it loads the same code on every
-falling CLK edge. A gate that follows a change of code must come at the standard period or later, since
-the DAC takes hundreds of ns to settle after its code changes: a gate 26 ns after a change from 10000 to
-11111 read its trip point 5 mV high (development run, tt).
+period. The tester reads CODE and stores it. In use it returns TEST to ground, ramps the cathode to
+breakdown plus the overvoltage while the SPAD is inhibited, and loads the stored code with LOAD. LOAD may
+stay high, since it loads the same code on every falling CLK edge. A gate that follows a change of code
+must come at the standard period or later, since the DAC takes hundreds of ns to settle after its code
+changes: a gate 26 ns after a change from 10000 to 11111 read its trip point 5 mV high (development run,
+tt).
 
 The search at tt, as the function bench ran it in the clean-clone run at 12bb5d4, went as below. Each gate
 decides at the code that the previous falling CLK edge left, with TEST at 0.25 V, and OUT reads 1 where the

@@ -90,8 +90,8 @@ bench and corner; "every corner" means tt, ss_cold and ff_hot in the sign-off ru
    * - 11
      - A search started from a loaded code overcorrects, and five decisions leave one LSB, not half.
      - Wrong state after a second trim
-     - The first falling CLK edge with CAL high after one with CAL low (or after LOAD or RSTN) loads 10000
-       whatever the code was, and the budget counts one LSB of quantisation.
+     - A new search loads 10000 whatever the code was (datasheet, Trim procedure), and the budget counts one
+       LSB of quantisation.
      - every trim run on transistors loads 01111 first and fails unless the code after the first gate is
        10000 (function, gates, delay, trim, supply and bounce benches); sar_bench loads another code
        before each of its 396 searches and checks the exact end code, and catches the planted
